@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and who read only the
+specification, the plan and the limits. They worked concrete cases by hand, with figures from the kit's
+model files, and no simulation was run for the review. Each case below held for the plan, and the plan
+was fixed before the circuits were drawn. No limit was eased.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A fixed delay F in the replica path (trip inverter, SAE buffer) turns a raw cell-count step r into
+       (rD + F)/(D + F), which is below r. A step of exactly 1.20 raw misses 1.2 at every corner.
+     - Blocks code steps and sense ratio
+     - 64 replica cells in groups with raw steps of 1.25 to 1.29, one word line gate per group, and a
+       replica word line that leads the data word lines by a chain matched to F.
+     - sense_timing rows code_step_min and code_step_max at every corner, with d0_over_f printed
+   * - DR2
+     - Without the lead, code 0 fires after the slowest cell has developed at ss, so it cannot fail.
+     - Blocks fastest_code_fails
+     - The word line lead of DR1 removes F from the sense delay.
+     - macro row fastest_code_fails at every corner
+   * - DR3
+     - A replica cell with its read node tied to 0 V ignores M1, whose gate sits a threshold below vdd
+       after a write of 1, so the cell-to-replica current ratio moves with the corner.
+     - Risks sense ratio
+     - The replica cell is the bitcell with QB and LCL at vdd, so X sits where the loop device leaves it.
+       Bitline development is taken on reads right after a write of the same word.
+     - macro rows sense_ratio and slowest_code_passes
+   * - DR4
+     - First pass at code 7 plus one wraps to code 0 in a 3-bit code.
+     - Risks the pattern at a slow die
+     - The kept code saturates at 7 and trim_fail is raised. The model returns a wrong word, never X,
+       on a read that is too early.
+     - trim_logic cases die_pass7, die_none, die_mid_word and reset_mid_search
+   * - DR5
+     - At ff, WBL fell two gates after the clock edge and LCL one gate, so with LCL closed and WWL still
+       high a written 1 reverted.
+     - Risks the pattern rows
+     - WBL holds the din register until the next rising edge, and LCL is driven by its own row's WWL.
+     - macro pattern at ff with each read right after its write
+   * - DR6
+     - With LCL low, X floats in a DC write sweep and settles by leakage, giving an optimistic margin.
+     - Risks write_margin
+     - Write margin is a 25 ns transient write at a reduced WWL level, followed by LCL closing.
+     - cell_margins row write_margin
+   * - DR7
+     - A minimum M6 has about 55 mV of threshold sigma, so the worst of 12 samples falls 90 mV below
+       a nominal design placed at 150 mV.
+     - Blocks write_margin
+     - M6 at least 0.84/0.15, with inverter 1's trip 220 mV below X's ceiling at the worst corner.
+     - cell_margins, 12 samples at every corner and both temperatures
+   * - DR8
+     - The kit's sf section has the fast nfet and the slow pfet, so the write of a 1 is worst at fs and
+       cold, where the plan had sized it at sf.
+     - Blocks write_margin at fs
+     - The write is sized at fs, 1.62 V, 0 C, and the corner list puts fs cold and sf hot.
+     - write_margin at fs and 0 C, pattern_corners at fs
+   * - DR9
+     - Replica and dummy cells on vdda raised the retention leakage to 1.07 uA.
+     - Risks retention_leakage
+     - The replica runs from vdd and the dummy cells' supply is tied to vss. Leakage is taken with X at
+       its settled level.
+     - retention row retention_leakage at ff
+   * - DR10
+     - 190 cycles a die at 30 ms a time point gave 350 CPU-minutes for the sign-off.
+     - Risks CI time
+     - At most 140 cycles a die, seconds per cycle measured first, KLU for the macro's transients.
+     - the macro bench's printed cycle count and the CI run's own time
+   * - DR11
+     - The park nfet pulls RBL low while RWL is still high when ret changes during a read, and a cell
+       holding 0 flips through its read device.
+     - Loses retained data
+     - ret is registered with ce, blocks the access in its cycle and the next, and parks the bitlines
+       only while no word line is up. ce must be low in the cycle on each side of a ret change.
+     - a retention round trip with ret changed next to accesses (not built yet, listed as pending)
+
+The reviewers could not break the hold SNM at 1.14 V, the supply current plan, read disturb right
+after a write, or the limits file's encoding of every requirement.

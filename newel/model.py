@@ -1,0 +1,117 @@
+"""Trim search on the timed model"""
+
+import argparse
+import glob
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = ["rtl/newel_sram_model.sv", "rtl/trim_search.sv", "tb/trim_run.sv"]
+FIGURES = ("trim_code", "trim_fail", "model_access_ps", "search_cycles")
+
+
+def search(die_path, work_dir):
+    """Run the trim search of one die file in Icarus; returns the kept code, the flag and the model's access."""
+    work = Path(work_dir)
+    work.mkdir(parents=True, exist_ok=True)
+    die = Path(die_path).resolve()
+    if not die.is_file():
+        raise RuntimeError(f"no die file at {die}")
+
+    # compile and run
+    binary = work / "trim_run.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *(str(ROOT / source) for source in SOURCES)],
+                   check=True, capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", str(binary), f"+die={die}"], capture_output=True, text=True)
+    (work / "trim_run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
+        raise RuntimeError(f"the trim search failed on {die}: {(done.stdout + done.stderr).strip()[-400:]}")
+
+    # read the verdict
+    found = dict(re.findall(r"(?m)^(\w+) = (-?\d+)\s*$", done.stdout))
+    if missing := [name for name in FIGURES if name not in found]:
+        raise RuntimeError(f"the trim search printed no {', '.join(missing)}; see {work / 'trim_run.log'}")
+    return {"code": int(found["trim_code"]), "fail": found["trim_fail"] == "1",
+            "model_access_ns": int(found["model_access_ps"]) / 1000, "cycles": int(found["search_cycles"])}
+
+
+def read_die(path):
+    """Records of a die file: {key: value} and {(word, bit): ps}, {code: ps}."""
+    plain, sense, development, default = {}, {}, {}, None
+    for number, line in enumerate(Path(path).read_text().split("\n"), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [int(word) for word in words[1:]]
+        except ValueError:
+            raise RuntimeError(f"{path}:{number}: not a record of integers: {line!r}") from None
+        if words[0] == "sense_ps" and len(values) == 2:
+            sense[values[0]] = values[1]
+        elif words[0] == "dev_ps" and len(values) == 3:
+            development[(values[0], values[1])] = values[2]
+        elif words[0] == "dev_default_ps" and len(values) == 1:
+            default = values[0]
+        elif words[0] in ("clk_to_rwl_ps", "sae_to_dout_ps", "leak_na") and len(values) == 1:
+            plain[words[0]] = values[0]
+        else:
+            raise RuntimeError(f"{path}:{number}: unknown record {line!r}")
+    if default is not None:
+        development = {(word, bit): development.get((word, bit), default) for word in range(16) for bit in range(16)}
+    return plain, sense, development
+
+
+def corner_die(paths, out):
+    """One die for a corner: the slowest cell and the fastest sense delay of each code over its samples."""
+    if not paths:
+        raise RuntimeError("no die files to merge")
+    dies = [read_die(path) for path in paths]
+    lines = []
+    for key in ("clk_to_rwl_ps", "sae_to_dout_ps", "leak_na"):
+        values = [plain[key] for plain, _, _ in dies if key in plain]
+        if values:
+            lines.append(f"{key} {max(values)}")
+    for code in range(8):
+        values = [sense[code] for _, sense, _ in dies if code in sense]
+        if len(values) != len(dies):
+            raise RuntimeError(f"a die file lacks the sense delay of code {code}")
+        lines.append(f"sense_ps {code} {min(values)}")
+    for word in range(16):
+        for bit in range(16):
+            values = [development.get((word, bit), 1000000) for _, _, development in dies]
+            lines.append(f"dev_ps {word} {bit} {max(values)}")
+    Path(out).write_text("\n".join(lines) + "\n")
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--die", help="one die file")
+    parser.add_argument("--corner", help="merge the die files of this corner's last macro runs under build/signoff")
+    parser.add_argument("--work", default="build/trim", help="run folder")
+    args = parser.parse_args(argv)
+    if bool(args.die) == bool(args.corner):
+        parser.error("give --die or --corner")
+    die = args.die
+    if args.corner:
+        found = sorted(set(glob.glob(f"build/signoff/*/spec/macro/{args.corner}/die.txt")
+                           + glob.glob(f"build/signoff/*/spec/macro/{args.corner}_sample_*/die.txt")))
+        if not found:
+            print(f"no die files of corner {args.corner} under build/signoff: run 'make corners' (or the macro bench at that corner) first",
+                  file=sys.stderr)
+            return 1
+        print(f"merging {len(found)} die files of corner {args.corner}")
+        Path(args.work).mkdir(parents=True, exist_ok=True)
+        die = corner_die(found, os.path.join(args.work, f"{args.corner}.die.txt"))
+    result = search(die, args.work)
+    print(f"trim_code = {result['code']}")
+    print(f"trim_fail = {int(result['fail'])}")
+    print(f"model_access_ns = {result['model_access_ns']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
