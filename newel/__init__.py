@@ -1,0 +1,1 @@
+"""newel-sram design helpers."""

@@ -1,0 +1,58 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -300 -200 0 0 {name=p1 lab=wbl}
+C {devices/iopin.sym} -300 -170 0 0 {name=p2 lab=rbl}
+C {devices/ipin.sym} -300 -140 0 0 {name=p3 lab=wwl}
+C {devices/ipin.sym} -300 -110 0 0 {name=p4 lab=rwl}
+C {devices/ipin.sym} -300 -80 0 0 {name=p5 lab=lcl}
+C {devices/iopin.sym} -300 -50 0 0 {name=p6 lab=vdda}
+C {devices/iopin.sym} -300 -20 0 0 {name=p7 lab=vss}
+T {inverter 1 (X to Q)} -20 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M3 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdda}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=x}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=q}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdda}
+T {M3 pull-up, long and narrow so inverter 1 trips well below the level that a write of 1 leaves on X} 60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l5 lab=q}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=x}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
+T {M1 pull-down, twice M7 so a read cannot lift Q to the trip of inverter 2} 60 190 0 0 0.2 0.2 {}
+T {inverter 2 (Q to QB)} 480 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M4 W=0.84 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 -30 0 1 {name=l9 lab=vdda}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l10 lab=q}
+C {devices/lab_pin.sym} 520 30 0 1 {name=l11 lab=qb}
+C {devices/lab_pin.sym} 520 0 0 1 {name=l12 lab=vdda}
+T {M4 pull-up, 0.25 long because a minimum-length pfet leaks 5 nA at ff and 70 C} 560 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 170 0 1 {name=l13 lab=qb}
+C {devices/lab_pin.sym} 480 200 0 0 {name=l14 lab=q}
+C {devices/lab_pin.sym} 520 230 0 1 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 520 200 0 1 {name=l16 lab=vss}
+T {M2 pull-down, minimum size to hold the trip of inverter 2 near 0.45 vdd against the long M4} 560 190 0 0 0.2 0.2 {}
+T {loop and access devices} 980 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=M5 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l17 lab=x}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l18 lab=lcl}
+C {devices/lab_pin.sym} 1020 30 0 1 {name=l19 lab=qb}
+C {devices/lab_pin.sym} 1020 0 0 1 {name=l20 lab=vss}
+T {M5 loop device, low threshold so X follows QB closely. It is on in hold and opens no leakage path} 1060 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M6 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 170 0 1 {name=l21 lab=wbl}
+C {devices/lab_pin.sym} 980 200 0 0 {name=l22 lab=wwl}
+C {devices/lab_pin.sym} 1020 230 0 1 {name=l23 lab=x}
+C {devices/lab_pin.sym} 1020 200 0 1 {name=l24 lab=vss}
+T {M6 write access, twice minimum width to cut its threshold spread by 1.4, which sets the write of a 1 at fs} 1060 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M7 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -30 0 1 {name=l25 lab=rbl}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l26 lab=rwl}
+C {devices/lab_pin.sym} 1520 30 0 1 {name=l27 lab=q}
+C {devices/lab_pin.sym} 1520 0 0 1 {name=l28 lab=vss}
+T {M7 read access, minimum size, half the strength of M1} 1560 -10 0 0 0.2 0.2 {}
