@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists test sim-typ corners trim-search trim-logic trim-flow clean
+.PHONY: all netlists test sim-typ corners trim-search trim-logic trim-flow datasheet column-lvs model-check clean
 
 CORNER ?= tt
 CONFIG := signoff/newel_sram.toml
@@ -49,6 +49,14 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# README results and datasheet plots from the last whole sign-off run
+datasheet:
+	python3 -m newel.datasheet --run build/signoff/newel_sram
+
+# These need the drawn column, which is listed in signoff/pending
+column-lvs model-check:
+	@echo "$@: the drawn column does not exist yet (see signoff/pending)"; exit 1
 
 clean:
 	rm -rf build

@@ -1,0 +1,107 @@
+newel-sram datasheet
+====================
+
+newel-sram is a 256-bit synchronous single-port SRAM hard macro on SKY130, organised as 16 words of 16
+bits with no column multiplexer. Every cell is a decoupled single-ended 7T cell. The array runs from its
+own supply (vdda), which you lower to the retention level between bursts, while the periphery stays on
+vdd. Reads are sensed by skewed inverters and captured when a replica bitline shows that the slowest cell
+has had time to develop. You set the replica's cell count once per die with the static trim pins, using
+the production test procedure below.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - input
+     - 1
+     - Clock. An access starts on the rising edge.
+   * - ce
+     - input
+     - 1
+     - Chip enable, active high, sampled on the rising edge.
+   * - we
+     - input
+     - 1
+     - Write enable, sampled on the rising edge. 1 writes and 0 reads.
+   * - addr
+     - input
+     - 4
+     - Word address, sampled on the rising edge.
+   * - din
+     - input
+     - 16
+     - Write data, sampled on the rising edge.
+   * - dout
+     - output
+     - 16
+     - Read data. Valid one access time after the edge and held until the next read.
+   * - trim
+     - input
+     - 3
+     - Static sense timing code. 0 is the fastest, 7 the slowest.
+   * - ret
+     - input
+     - 1
+     - Static retention. 1 blocks every access, holds the cells' loop closed and parks both bitlines at 0 V.
+   * - vdd
+     - supply
+     -
+     - Periphery, 1.62 to 1.98 V. It stays up in retention.
+   * - vdda
+     - supply
+     -
+     - Array and LCL drivers. Equal to vdd while you access the macro, 1.14 to 1.26 V in retention.
+   * - vss
+     - ground
+     -
+     -
+
+Operation
+---------
+
+An access starts on the rising edge of clk when ce is high. A write (we high) lasts the clock's high
+phase, so the clock must be high for at least 25 ns at 20 MHz. A read drives dout one access time after
+the edge, and dout holds until the next read. Every figure of the specification is given at 20 MHz.
+
+Retention
+---------
+
+To enter retention, set ret to 1 and then lower vdda to 1.14 to 1.26 V. To leave it, restore vdda to vdd,
+wait for the wake-up time, and set ret to 0. Keep ce low in the cycle on each side of every change of
+ret, because ret is registered with ce and a change next to a read can disturb a cell. The clock may keep
+running in retention. The access in the cycle in which ret is sampled high, and the first one after it is
+released, are blocked.
+
+Production trim
+---------------
+
+The sense stage fires when the replica bitline trips, and trim[2:0] sets how many of the 64 replica cells
+pull it down: codes 0 to 7 enable 64, 50, 39, 31, 24, 19, 15 and 12 cells. Adjacent codes differ in sense
+delay by 1.2 to 1.35 times. You trim each die once, at test, with the trim search logic or an equivalent
+tester program:
+
+1. Power vdd and vdda at 1.62 V, the low end of the operating range.
+2. Run at 20 MHz. For each code from 0 upwards, set the code while the macro is idle, then write every
+   word with 0x0000, read it in the very next cycle, write it with 0xffff and read it in the very next
+   cycle. Each read must follow its write directly, because a cell that was just written is in its
+   slowest read state.
+3. The first code at which every read returns what was written is the first passing code. Keep that
+   code plus one.
+4. If the first passing code is 7, or no code passes, the search keeps 7 and raises trim_fail. Reject
+   that die.
+
+Program the kept code on the trim pins of the die in the application. The trim search logic
+(rtl/trim_search.sv) carries out steps 2 to 4 and takes 66 cycles per code tried.
+
+Electrical characteristics
+--------------------------
+
+The table of results, with the run that made each figure, is in the README. Figures from the
+transistor benches are from schematic netlists until the column is drawn and extracted.
