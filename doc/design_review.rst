@@ -87,3 +87,58 @@ First review
 
 The reviewers could not break the hold SNM at 1.14 V, the supply current plan, read disturb right
 after a write, or the limits file's encoding of every requirement.
+
+Second review
+-------------
+
+A second reading of the plan and the specification, with no simulation, raised four more cases. Each
+was checked against the design as built. Each held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - The replica cell's X is never pulled down, so it creeps up to near vdd after milliseconds of
+       reads. The replica then runs faster than a freshly written data cell, by more at 1.62 V than at
+       1.98 V, and a die trimmed at the high end fires too early at the low end. A bench that starts a few
+       microseconds after the supply ramp never sees it.
+     - Risks sense_ratio on a product die
+     - The replica's WWL and LCL are pulsed in every write cycle (refresh_wwl from the write pulse, and
+       LCL from it through an inverter), so the replica's X is returned to the freshly written level and
+       is never older than a data cell's. A run with the replica's X started at its long-term level after
+       reads only is not built yet.
+     - sense_timing keeps the 20 MHz timing, with the read 26 ns after the refresh; the long-term start
+       is listed as replica_long_term in signoff/pending
+   * - SR2
+     - A die is trimmed once, at one supply and temperature, and then reads across 1.62 to 1.98 V and
+       0 to 70 C. A slow cell's current falls faster with supply than the replica's average, so a code
+       kept at a ratio of 1.25 at 1.98 V can leave 1.17 at 1.62 V.
+     - Risks sense_ratio on a product die
+     - The tester condition is fixed at the low end of the operating supply, 1.62 V (datasheet, Trim in
+       production). A bench that carries one die's code from that condition to 1.98 V and to 0 and 70 C
+       is not built yet.
+     - listed as trim_carry in signoff/pending
+   * - SR3
+     - Subthreshold leakage is exponential in threshold, so random mismatch raises the array's mean
+       leakage by exp(0.5 (sigma / n kT/q)^2), a factor of 1.6 to 2.4 at 70 C, and one run without
+       mismatch reports about 0.75 uA while typical ff dies exceed 1 uA.
+     - Risks retention_leakage
+     - The retention bench draws every cell's mismatch separately, with fixed seeds, and a project row
+       takes the worst of three samples at ff, 1.26 V, 70 C. The cell's off devices were lengthened for
+       leakage (M4 at 0.25 um), so the margin to the limit does not rest on the mean.
+     - project row retention_leakage_mismatch in signoff/newel_sram.toml, 3 samples at ff
+   * - SR4
+     - The trim march was left open. A usual march writes all words and then reads them, at least 16
+       cycles after each write, when X has crept up and the cell is faster than in a read right after
+       its write. Silicon could be trimmed to a code that a just-written word does not meet.
+     - Risks sense_ratio on a product die
+     - The search's march writes each word 0, reads it, writes it 1 and reads it, each read in the cycle
+       right after its write (rtl/trim_search.sv, and the datasheet's tester program).
+     - trim_logic row trim_bench: the bench counts a failure for any read of the march that is not in
+       the cycle right after a write of the same word and value

@@ -1,10 +1,12 @@
 """newel-sram macro die"""
 
+import fcntl
 import os
 import re
 import resource
 import subprocess
 import sys
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -25,6 +27,10 @@ MAX_STEP = 5e-9
 # Supplies ramp in the first 10 ns, and the first rising edge is idle
 RAMP = 10e-9
 FIRST_EDGE = 25e-9
+# A whole-macro ngspice run holds about 2.9 GB (a model card for each of its 4,200 devices), so dies that run
+# side by side take turns in this many memory slots, sized for 3.2 GB each and 3 GB for the rest of the machine
+SLOT_GB = 3.2
+SLOT_FOLDER = Path("/tmp/newel-sram-macro-slots")
 # Devices whose mismatch draw both runs must share
 DRAW_PROBES = {
     "cell0_m1": "xsram.xarray.xcol0.xcell0.xm1.msky130_fd_pr__nfet_01v8",
@@ -123,9 +129,12 @@ def deck(plan, header, netlist, raw, title):
              f'.include "{header}"',
              f'.include "{netlist}"',
              f'.include "{Path.cwd() / "spice" / "newel_sram.spice"}"',
-             "* A charge tolerance of 1 fC, because the default 10 fC lets a step jump over a whole edge of a",
-             "* node of a few fF. Bypass, which skips devices whose terminals did not move, shifted no edge by 2 ps.",
-             ".options klu method=trap chgtol=1e-15 bypass=1",
+             "* Gear integration, because the trapezoidal rule with a truncation error factor of 15 rang after large",
+             "* steps and flipped output latches back after correct reads (three words at code 7 at tt, sample 1).",
+             "* On 16 write and read pairs at tt, gear with factor 15",
+             "* with the default charge tolerance came within 0.5 % on development and 2.6 % on sense fire of gear with",
+             "* factor 7 and 1 fC, at a third of its time points. Bypass skips devices whose terminals did not move.",
+             ".options klu method=gear trtol=15 bypass=1",
              "",
              "* supplies from 0 V, bench drivers on their own supply",
              f"vdd vdd 0 PWL(0 0 {RAMP:.4e} {{vdd}})",
@@ -156,6 +165,30 @@ def deck(plan, header, netlist, raw, title):
 
 # Simulation
 
+class memory_slot:
+    """Holds one of the machine's macro memory slots (an exclusive lock on a slot file) while a die simulates."""
+
+    def __enter__(self):
+        with open("/proc/meminfo") as info:
+            total_gb = int(re.search(r"MemTotal:\s+(\d+) kB", info.read())[1]) / 2**20
+        slots = max(1, int((total_gb - 3) // SLOT_GB))
+        SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
+        while True:
+            for index in range(slots):
+                self.file = open(SLOT_FOLDER / f"slot{index}", "w")
+                try:
+                    fcntl.flock(self.file, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    return self
+                except BlockingIOError:
+                    self.file.close()
+            # every slot is taken: look again a little later
+            time.sleep(5)
+
+    def __exit__(self, *_):
+        fcntl.flock(self.file, fcntl.LOCK_UN)
+        self.file.close()
+
+
 def simulate(plan, name, folder, header, netlist):
     """Run one deck in ngspice; returns its vectors, its log text and the CPU seconds that it took."""
     raw = folder / f"{name}.raw"
@@ -163,10 +196,11 @@ def simulate(plan, name, folder, header, netlist):
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck(plan, header, netlist, raw, f"newel-sram macro die, {name}"))
     raw.unlink(missing_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=output, stderr=subprocess.STDOUT, cwd=folder)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with memory_slot():
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(log, "w") as output:
+            done = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=output, stderr=subprocess.STDOUT, cwd=folder)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     text = log.read_text(errors="replace")
     trouble = re.findall(r"(?m)^.*(?:\bError\b|\berror:|Timestep too small|simulation\(s\) aborted|Unable to open|"
@@ -279,8 +313,29 @@ def picoseconds(seconds):
     return int(round(seconds * 1e12))
 
 
-def die_records(clk_to_rwl, sae_to_dout, sense, development):
-    lines = [f"clk_to_rwl_ps {picoseconds(clk_to_rwl)}", f"sae_to_dout_ps {picoseconds(sae_to_dout)}"]
+def capture_lead(reads):
+    """The lead of sense fire over a cell's own development that the output latch needs to take the cell's 1.
+
+    Each bit that holds 1 in a read is one observation: its slack is the read's sense fire less that cell's development
+    in the same read, and it passed if the bit read as 1. The lead is the smallest passing slack above every failing
+    one, so every observation at or above it passed. The bench gives it one word read at every code, whose fast codes
+    supply the failures.
+    """
+    observed = [(read.sense - delay, bool(read.value >> bit & 1)) for read in reads if read.sense is not None
+                for bit, delay in read.development.items() if delay < NEVER_PS * 1e-12]
+    if not observed:
+        raise RuntimeError("no read developed a 1, so the capture lead is unknown")
+    failing = [slack for slack, passed in observed if not passed]
+    floor = max(failing) if failing else float("-inf")
+    above = [slack for slack, passed in observed if passed and slack > floor]
+    if not above:
+        raise RuntimeError("no read passed above the slowest failing one, so the capture lead is unknown")
+    return min(above), len(failing)
+
+
+def die_records(clk_to_rwl, sae_to_dout, capture, sense, development):
+    lines = [f"clk_to_rwl_ps {picoseconds(clk_to_rwl)}", f"sae_to_dout_ps {picoseconds(sae_to_dout)}",
+             f"capture_ps {picoseconds(capture)}"]
     lines += [f"sense_ps {code} {picoseconds(sense[code])}" for code in range(8)]
     lines += [f"dev_ps {word} {bit} {min(picoseconds(value), NEVER_PS)}" for (word, bit), value in sorted(development.items())]
     return "\n".join(lines) + "\n"
@@ -360,13 +415,16 @@ def run():
     if not sae_to_dout:
         raise RuntimeError("no phase 1 read moved dout")
     sae_to_dout = max(sae_to_dout)
+    # the word read at every code: its pattern read at code 7, then codes 6 to 0
+    capture, capture_failures = capture_lead([slow_reads[-1], *code_reads.values()])
+    progress(f"capture lead {capture * 1e12:.0f} ps, from {capture_failures} bits read wrong at the fast codes")
     (slowest_word, slowest_bit), slowest = max(development.items(), key=lambda item: item[1])
     slowest_value = next(read.expected for read in slow_reads if read.word == slowest_word and read.expected >> slowest_bit & 1)
     progress(f"slowest cell word {slowest_word} bit {slowest_bit}, {slowest * 1e9:.3f} ns")
 
     # Search the trim on the model
     die = folder / "die.txt"
-    die.write_text(die_records(clk_to_rwl, sae_to_dout, sense, development))
+    die.write_text(die_records(clk_to_rwl, sae_to_dout, capture, sense, development))
     found = model.search(die, folder / "trim")
     code, trim_fail, model_access = found["code"], found["fail"], found["model_access_ns"] * 1e-9
     progress(f"trim search kept code {code}{' and raised trim_fail' if trim_fail else ''}")
@@ -401,6 +459,7 @@ def run():
         figure(f"sense_code{code_index}_ns", sense[code_index] * 1e9)
     figure("clk_to_rwl_ns", clk_to_rwl * 1e9)
     figure("sae_to_dout_ns", sae_to_dout * 1e9)
+    figure("capture_ns", capture * 1e9)
     figure("trim_code", code)
     figure("trim_fail", int(trim_fail))
     figure("errors", sum(read.errors for read in pattern_reads))

@@ -55,7 +55,7 @@ def read_die(path):
             development[(values[0], values[1])] = values[2]
         elif words[0] == "dev_default_ps" and len(values) == 1:
             default = values[0]
-        elif words[0] in ("clk_to_rwl_ps", "sae_to_dout_ps", "leak_na") and len(values) == 1:
+        elif words[0] in ("clk_to_rwl_ps", "sae_to_dout_ps", "capture_ps", "leak_na") and len(values) == 1:
             plain[words[0]] = values[0]
         else:
             raise RuntimeError(f"{path}:{number}: unknown record {line!r}")
@@ -70,7 +70,7 @@ def corner_die(paths, out):
         raise RuntimeError("no die files to merge")
     dies = [read_die(path) for path in paths]
     lines = []
-    for key in ("clk_to_rwl_ps", "sae_to_dout_ps", "leak_na"):
+    for key in ("clk_to_rwl_ps", "sae_to_dout_ps", "capture_ps", "leak_na"):
         values = [plain[key] for plain, _, _ in dies if key in plain]
         if values:
             lines.append(f"{key} {max(values)}")

@@ -19,6 +19,7 @@ module newel_sram_model (
     // die parameters, in ps
     int clk_to_rwl_ps;
     int sae_to_dout_ps;
+    int capture_ps;          // lead of sense fire over a cell's development that the output latch needs
     int sense_ps [8];
     int dev_ps [WORDS * BITS];
     int leak_na;
@@ -48,6 +49,7 @@ module newel_sram_model (
         string key;
         clk_to_rwl_ps = -1;
         sae_to_dout_ps = -1;
+        capture_ps = -1;
         leak_na = -1;
         for (int i = 0; i < 8; i++) sense_ps[i] = -1;
         for (int i = 0; i < WORDS * BITS; i++) dev_ps[i] = NEVER;
@@ -58,6 +60,7 @@ module newel_sram_model (
             if (count != 1) break;
             if (key == "clk_to_rwl_ps") count = $fscanf(fd, "%d", clk_to_rwl_ps);
             else if (key == "sae_to_dout_ps") count = $fscanf(fd, "%d", sae_to_dout_ps);
+            else if (key == "capture_ps") count = $fscanf(fd, "%d", capture_ps);
             else if (key == "leak_na") count = $fscanf(fd, "%d", leak_na);
             else if (key == "dev_default_ps") begin
                 count = $fscanf(fd, "%d", value);
@@ -76,6 +79,7 @@ module newel_sram_model (
         end
         $fclose(fd);
         if (clk_to_rwl_ps < 0 || sae_to_dout_ps < 0) $fatal(1, "newel_sram_model: %s lacks clk_to_rwl_ps or sae_to_dout_ps", path);
+        if (capture_ps == -1) $fatal(1, "newel_sram_model: %s lacks capture_ps", path);
         for (int i = 0; i < 8; i++)
             if (sense_ps[i] < 0) $fatal(1, "newel_sram_model: %s lacks sense_ps for code %0d", path, i);
         loaded = 1;
@@ -85,12 +89,12 @@ module newel_sram_model (
         return clk_to_rwl_ps + sense_ps[code] + sae_to_dout_ps;
     endfunction
 
-    // A cell that holds 1 and has not developed by the time sense fires reads as the precharged 0
+    // A cell that holds 1 reads as the precharged 0 unless sense fires at least the capture lead after it develops
     function automatic logic [BITS-1:0] sensed(input logic [3:0] word, input logic [2:0] code);
         logic [BITS-1:0] value;
         value = mem[word];
         for (int b = 0; b < BITS; b++)
-            if (value[b] && dev_ps[word * BITS + b] > sense_ps[code]) value[b] = 1'b0;
+            if (value[b] && dev_ps[word * BITS + b] + capture_ps > sense_ps[code]) value[b] = 1'b0;
         return value;
     endfunction
 

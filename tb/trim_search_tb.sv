@@ -31,6 +31,25 @@ module trim_search_tb;
             $display("unknown output at %0t ps: busy %b done %b fail %b trim %b ce %b we %b", $time, busy, done, trim_fail, trim, ce, we);
         end
 
+    // every read of the march must come in the cycle right after a write of the same word, with the
+    // value just written (the cell's weakest read state)
+    logic last_write = 1'b0;
+    logic [3:0] last_addr;
+    logic [15:0] last_din;
+    int march_reads = 0;
+    always @(posedge clk) begin
+        if (rst_n && ce && !we) begin
+            march_reads++;
+            if (!last_write || addr !== last_addr || din !== last_din) begin
+                failures++;
+                $display("FAIL march order at %0t ps: read of word %0d not right after its write", $time, addr);
+            end
+        end
+        last_write <= rst_n && ce && we;
+        last_addr <= addr;
+        last_din <= din;
+    end
+
     task automatic pulse_reset();
         rst_n = 1'b0;
         @(negedge clk);
@@ -102,7 +121,9 @@ module trim_search_tb;
         check_die("die_pass7", 7, 1'b1);
         check_die("die_none", 7, 1'b1);
         check_die("die_mid_word", 5, 1'b0);
+        check_die("die_capture", 5, 1'b0);
         check_reset_mid_search();
+        $display("march_reads = %0d", march_reads);
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
