@@ -2,7 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while the circuits were designed, with its cause and the fix. Figures are
-from schematic simulation with the kit's ngspice models.
+from schematic simulation with the kit's ngspice models. Entries under Macro name the runs that gave their
+figures: "profile runs" are decks that the macro bench's own deck writer produced for one idle cycle and a
+number of write and read pairs of the checkerboard at tt with no mismatch, run by hand with signoff's
+ngspice start-up file.
 
 Bitcell
 -------
@@ -58,3 +61,55 @@ The sense timing bench took 60 s per code with a 5 ps step.
 ngspice hides a loop's vectors after each analysis.
    The write margin search keeps its values in control-language variables, and measures that print
    stray figures were replaced by vecmax and mean over a time window.
+
+Macro
+-----
+
+The model let the trim keep a code that the transistors read wrong.
+   In the first whole-macro run at tt (trapezoidal integration), sample 2 read word 7 bit 7 as 0 at the
+   kept code 3, where sense fire was 1.28 times that cell's development. The model counted a cell as read
+   once its development was shorter than sense fire, but the output flop needs the sense node to lead SAE.
+   The bench now measures that lead on each die: the last word of the pattern is read at every code, and
+   the lead is the smallest slack of sense fire over a cell's own development in the same read, above
+   every slack at which a bit was read wrong. It goes into the die file as capture_ps, and the model reads
+   a 1 only where development plus the lead is within sense fire.
+
+Output flops fell back to the old bit after a correct read.
+   With trapezoidal integration and a truncation error factor of 15, three reads at code 7 at tt (sample 1)
+   showed dout at 1.8 V after SAE and then back at 0 V with a decaying ringing, which is the trapezoidal
+   rule ringing after a large step. Gear integration removed the ringing, but with the default charge
+   tolerance of 10 fC a flop still fell back at SAE's fall now and then: a first whole CI run showed words
+   such as aaae read for aaaa at code 7 at ff, ss and tt, and a profile run of 12 pairs with the mismatch of
+   tt sample 2 read one bit wrong. The same D and CLK waveforms replayed into a lone sky130_fd_sc_hd__dfxtp_1
+   held the bit at both tight and loose settings, so the flip was the step, not the flop: with 10 fC the
+   step control passes over nodes of a few fF. On that profile run, gear with factor 15 and 1 fC read every
+   bit at 22.4 s a cycle, factor 30 with 1 fC read two bits wrong, and factor 15 with 3 fC read every bit at
+   16.8 s a cycle, with every development within 8 ps of the 1 fC run. The bench uses gear, factor 15, 3 fC.
+
+A whole-macro run took 7 minutes to start when ngspice ran without signoff's start-up file.
+   The kit's models sit inside a subcircuit per device, so every one of the macro's 4,200 devices gets
+   its own model cards. Without the compatibility mode that signoff's start-up file sets (hsa), the
+   expansion took 410 s and 3.8 GB, and with it 16 s and 2.9 GB (profile runs). The bench runs ngspice in the
+   environment that signoff gives it, which names that file.
+
+Eight dies side by side do not fit in the machine's memory.
+   A run holds 2.9 GB, and signoff starts up to one run per core. The bench takes one of a fixed number of
+   memory slots (3.2 GB each, with 3 GB left for the rest) for each ngspice run, and waits for a free one.
+
+A die takes more than its budget of CPU time.
+   139 cycles at about 16 s a cycle (gear, factor 15, 3 fC, profile runs with three runs side by side)
+   come to about 37 CPU-minutes a die, where the plan budgets 10, and the 11 dies of a whole sign-off run
+   take two waves of the memory slots, about 80 minutes where the aim is 30. The time goes into device
+   evaluation at several hundred accepted time points a cycle, and the kit's model cards leave no cheaper
+   device. Listed in signoff/pending as macro_cpu.
+
+The replica bitline ran on far past its trip.
+   The group word lines stayed on until the control's done latch ended the read, so at code 3 the replica
+   bitline fell to 0.19 V, not to its trip near 1.17 V, and its 1.63 pF drew 2.6 pC a read. Average
+   supply current over 8 pairs at code 3 was 76.9 uA against a limit of 70 uA (profile run). SAE now closes
+   the group word lines through a gate in the replica, which the lead shares. The bitline now stops at 0.31 V
+   and the current fell to 73.1 uA, still over. A profile run of 4 pairs at code 3 with a separate supply
+   source for each block drew 70.4 uA in all, of which the replica took 40.9 uA (3.2 pC a read and 0.9 pC a
+   write for its refresh), the array's periphery 20.2 uA, the control 7.2 uA, the word line drivers
+   1.2 uA, vdda 0.6 uA and the decoder 0.2 uA. The replica's load, three to five times the plan's 300 to
+   500 fF, and its refresh lines are the levers left. Listed in signoff/pending.

@@ -113,7 +113,7 @@ was checked against the design as built. Each held for the plan as written.
        LCL from it through an inverter), so the replica's X is returned to the freshly written level and
        is never older than a data cell's. A run with the replica's X started at its long-term level after
        reads only is not built yet.
-     - sense_timing keeps the 20 MHz timing, with the read 26 ns after the refresh; the long-term start
+     - sense_timing keeps the 20 MHz timing, with the read 26 ns after the refresh. The long-term start
        is listed as replica_long_term in signoff/pending
    * - SR2
      - A die is trimmed once, at one supply and temperature, and then reads across 1.62 to 1.98 V and

@@ -18,7 +18,9 @@ production test by a march on the timed model.
 
 ## Results
 
-RESULTS_TABLE
+<!-- results: written by newel/datasheet.py from a signoff run; edit the script, not the table -->
+No sign-off run has been written here yet.
+<!-- end of results -->
 
 ## Tools
 
@@ -47,7 +49,7 @@ The unit tests and the build alone:
 | `make test` | Netlists and unit tests |
 | `make column-lvs` | Not built yet (listed in signoff/pending) |
 | `make model-check` | Not built yet (listed in signoff/pending) |
-| `make datasheet` | Not built yet (listed in signoff/pending) |
+| `make datasheet` | The README's table of results and the datasheet plots, from the last `make corners` (needs matplotlib, which CI does not install) |
 
 ## Repository
 
