@@ -52,6 +52,16 @@ The replica's X is still rising a few nanoseconds after its refresh.
    6 ns after a refresh X sits at 1.22 V, against 1.54 V at DC, so the sense timing bench keeps the
    20 MHz timing, with the read 26 ns after the write ends.
 
+The replica fires 9 % early once its X has reached its long-term level.
+   The replica's X is refreshed in every write cycle, but a run of reads alone leaves it to rise to its DC
+   level (1.54 V at tt). Hand runs of the sense timing deck at tt (schematic), one with the refresh write
+   and one with the refresh held off and every replica X at its DC operating point, gave sense delays of
+   205.6 and 187.6 ps at code 0, 407.6 and 371.5 ps at code 3 and 971.0 and 885.6 ps at code 7: 0.91 times
+   in each case. A die trimmed to a sense ratio of 1.3 then reads at about 1.18 after a long stretch of
+   reads with no write, under the specification's 1.2. No fix is built yet: a refresh in every clock cycle,
+   after the read, would leave only the first read after a stopped clock exposed. Listed in
+   signoff/pending as replica_long_term.
+
 Benches
 -------
 
