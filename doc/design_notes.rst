@@ -84,17 +84,21 @@ The model let the trim keep a code that the transistors read wrong.
    every slack at which a bit was read wrong. It goes into the die file as capture_ps, and the model reads
    a 1 only where development plus the lead is within sense fire.
 
-Output flops fell back to the old bit after a correct read.
+Output flops fell back to the old bit after a correct read, or missed SAE's rise.
    With trapezoidal integration and a truncation error factor of 15, three reads at code 7 at tt (sample 1)
    showed dout at 1.8 V after SAE and then back at 0 V with a decaying ringing, which is the trapezoidal
    rule ringing after a large step. Gear integration removed the ringing, but with the default charge
-   tolerance of 10 fC a flop still fell back at SAE's fall now and then: a first whole CI run showed words
-   such as aaae read for aaaa at code 7 at ff, ss and tt, and a profile run of 12 pairs with the mismatch of
-   tt sample 2 read one bit wrong. The same D and CLK waveforms replayed into a lone sky130_fd_sc_hd__dfxtp_1
-   held the bit at both tight and loose settings, so the flip was the step, not the flop: with 10 fC the
-   step control passes over nodes of a few fF. On that profile run, gear with factor 15 and 1 fC read every
-   bit at 22.4 s a cycle, factor 30 with 1 fC read two bits wrong, and factor 15 with 3 fC read every bit at
-   16.8 s a cycle, with every development within 8 ps of the 1 fC run. The bench uses gear, factor 15, 3 fC.
+   tolerance of 10 fC a flop still fell back at SAE's fall now and then (a first whole CI run read words
+   such as aaae for aaaa at code 7). The same D and CLK waveforms replayed into a lone
+   sky130_fd_sc_hd__dfxtp_1 held the bit, so the fault was the step, not the flop. With 3 fC a second whole
+   CI run still read 26 bits wrong over its 11 dies: most were right just after SAE's rise and fell back at
+   its fall, and at fs (sample 1) six bits at code 7 kept their old value through SAE's rise, with D
+   steady for nanoseconds. In the tt sample 1 run the step went from 1.8 V to 0.14 V on SAE in two points
+   of about 200 ps, across the flop's clock edge, where the master and slave gates then both conducted for
+   a whole step. Reruns of that die's first phase (tt, sample 1, 72 cycles, which had read two words
+   wrong at codes 4 and 3) read every bit that its codes allow with 1 fC (978 CPU seconds), with a
+   truncation error factor of 7 at 3 fC (1000 s), and with 3 fC and forced time points every 30 ps over
+   SAE's fall (1105 s), against 840 s for 3 fC alone. The bench uses gear, factor 15, 1 fC.
 
 A whole-macro run took 7 minutes to start when ngspice ran without signoff's start-up file.
    The kit's models sit inside a subcircuit per device, so every one of the macro's 4,200 devices gets
