@@ -91,9 +91,10 @@ Output flops fell back to the old bit after a correct read, or missed SAE's rise
    tolerance of 10 fC a flop still fell back at SAE's fall now and then (a first whole CI run read words
    such as aaae for aaaa at code 7). The same D and CLK waveforms replayed into a lone
    sky130_fd_sc_hd__dfxtp_1 held the bit, so the fault was the step, not the flop. With 3 fC a second whole
-   CI run still read 26 bits wrong over its 11 dies: most were right just after SAE's rise and fell back at
-   its fall, and at fs (sample 1) six bits at code 7 kept their old value through SAE's rise, with D
-   steady for nanoseconds. In the tt sample 1 run the step went from 1.8 V to 0.14 V on SAE in two points
+   CI run still read words wrong at codes where sense fire led every cell of the word by a third or more:
+   at tt (sample 2, code 4, 3 bits) and sf (sample 2, code 3, 11 bits) dout took the new bit at SAE's rise
+   and fell back to the old one at its fall, and at fs (sample 1) six bits at code 7 kept their old value
+   through SAE's rise, with D steady for nanoseconds. In the tt sample 1 run the step went from 1.8 V to 0.14 V on SAE in two points
    of about 200 ps, across the flop's clock edge, where the master and slave gates then both conducted for
    a whole step. Reruns of that die's first phase (tt, sample 1, 72 cycles, which had read two words
    wrong at codes 4 and 3) read every bit that its codes allow with 1 fC (978 CPU seconds), with a
