@@ -53,14 +53,25 @@ The replica's X is still rising a few nanoseconds after its refresh.
    20 MHz timing, with the read 26 ns after the write ends.
 
 The replica fires 9 % early once its X has reached its long-term level.
-   The replica's X is refreshed in every write cycle, but a run of reads alone leaves it to rise to its DC
+   The replica's X is refreshed in every write cycle, and a run of reads alone leaves it to rise to its DC
    level (1.54 V at tt). Hand runs of the sense timing deck at tt (schematic), one with the refresh write
    and one with the refresh held off and every replica X at its DC operating point, gave sense delays of
    205.6 and 187.6 ps at code 0, 407.6 and 371.5 ps at code 3 and 971.0 and 885.6 ps at code 7: 0.91 times
-   in each case. A die trimmed to a sense ratio of 1.3 then reads at about 1.18 after a long stretch of
-   reads with no write, under the specification's 1.2. No fix is built yet: a refresh in every clock cycle,
-   after the read, would leave only the first read after a stopped clock exposed. Listed in
+   in each case. Since every write refreshes the replica, no data cell is younger than the replica's last
+   refresh, and its X has risen at least as far, so a cell written just before a read meets a freshly
+   refreshed replica. What is left open is a long stretch of reads with no write, where the replica and
+   the slowest cell both reach their DC level: no run yet sets both there and compares them. Listed in
    signoff/pending as replica_long_term.
+
+The trim kept a code one step too slow at fs.
+   In the sign-off run with the 1 fC charge tolerance, both fs dies kept code 5 and read at a sense ratio
+   of 2.01 and 2.13, over the limit of 2. The first phase reads word 15 at codes 6 to 0 one after another,
+   with no write between, while the pattern and the tester's march read each word in the cycle after its
+   write. After a write the replica fires later: at the kept code, the pattern's earliest sense fire was
+   1.24 times the first phase's at fs, 1.17 to 1.18 at ss and 1.13 at tt at 1.5 V, and within 1.5 % at
+   ff, sf and tt. The model therefore took code 3 at fs as failing, and kept 5 where 4 would have served. No fix is built yet: each code
+   read of the first phase is to follow a write of its word, which takes a die from 139 to 146 cycles.
+   Listed in signoff/pending under sense_ratio.
 
 Benches
 -------

@@ -111,9 +111,10 @@ was checked against the design as built. Each held for the plan as written.
      - Risks sense_ratio on a product die
      - The replica's WWL and LCL are pulsed in every write cycle (refresh_wwl from the write pulse, and
        LCL from it through an inverter), so the replica's X is returned to the freshly written level and
-       is never older than a data cell's. This holds only while writes come: hand runs of the sense
-       timing deck at tt with the refresh held off and X at its DC level fired at 0.91 times the delay
-       after a refresh, at every code, so after reads alone the case still holds. Still open.
+       is never older than a data cell's: every cell was written at or before the last refresh. Hand
+       runs of the sense timing deck at tt with the refresh held off and X at its DC level fired at 0.91
+       times the delay after a refresh; after reads alone the cells rise too, and no run yet compares the
+       two at their DC levels.
      - sense_timing keeps the 20 MHz timing, with the read 26 ns after the refresh. The long-term start
        is listed as replica_long_term in signoff/pending
    * - SR2

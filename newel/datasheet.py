@@ -20,8 +20,7 @@ SOURCES = {"macro": "transistors (schematic), model for trim", "trim_logic": "mo
 def load_rows(run):
     """Rows of the run's report: name, about, limits, worst, where, status."""
     report = json.loads((run / "report.json").read_text())
-    spec = next((check for check in report["checks"] if check["name"] == "spec"), None)
-    if spec is None:
+    if "spec" not in report.get("checks", {}):
         raise RuntimeError(f"{run}/report.json has no spec check")
     table = (run / "spec" / "table.md").read_text().strip().split("\n")[2:]
     values = list(csv.DictReader((run / "spec" / "values.csv").open()))
@@ -34,7 +33,7 @@ def results_table(run, label):
     limits = {}
     for path in sorted((ROOT / "signoff").glob("*.toml")):
         limits |= {row["about"]: row for row in _spec_rows(path)}
-    lines = [f"Figures from `{label}`, last line: {report.get('verdict', 'no verdict')}.", "",
+    lines = [f"Figures from {label}. The run's verdict: {report.get('verdict', 'none recorded')}.", "",
              "| Row | Limit | Worst | Unit | Where | Status | Source |", "|---|---|---|---|---|---|---|"]
     for line in table:
         cells = [cell.strip() for cell in line.strip("|").split("|")]
@@ -64,7 +63,7 @@ def plot_butterfly(run, out):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    folders = sorted((run / "spec" / "cell_margins").glob("tt_temp=0*"))
+    folders = sorted((run / "spec" / "cell_margins").glob("tt_temp_0_*"))
     if not folders:
         raise RuntimeError(f"no cell_margins run at tt under {run}")
     data = np.loadtxt(folders[0] / "butterfly.txt", skiprows=1)
