@@ -35,13 +35,13 @@ The skewed inverter's trip was too low with a standard pfet.
 
 A lead made of a copy of the SAE buffer alone left the code steps at 1.14 to 1.20.
    The trip inverter lags the falling bitline by about 100 ps at code 0 and 170 ps at code 7 at tt, and a
-   cell takes about 30 ps to turn on. The lead now has a NAND stage and a copy of the trip inverter ahead
+   cell takes about 30 ps to turn on. The word line lead now has a NAND stage and a copy of the trip inverter ahead
    of its buffer.
 
-A buf_4 as the lead's last stage left sf at 1.204 to 1.209.
-   A clkbuf_4 moves the lead to the middle of its window at ff and sf (sf now 1.226).
+A buf_4 as the word line lead's last stage left sf at 1.204 to 1.209.
+   A clkbuf_4 moves the word line lead to the middle of its window at ff and sf (sf now 1.226).
 
-The replica load was too small once the lead was added.
+The replica load was too small once the word line lead was added.
    Code 3 fell to about 0.9 times the bitline development at tt. The MIM load went from two 17 x 17 um
    plates (1.18 pF) to two 20 x 20 um plates (1.63 pF).
 
@@ -91,9 +91,9 @@ The model let the trim keep a code that the transistors read wrong.
    kept code 3, where sense fire was 1.28 times that cell's development. The model counted a cell as read
    once its development was shorter than sense fire, but the output flop needs the sense node to lead SAE.
    The bench now measures that lead on each die: the last word of the pattern is read at every code, and
-   the lead is the smallest slack of sense fire over a cell's own development in the same read, above
+   the capture lead is the smallest slack of sense fire over a cell's own development in the same read, above
    every slack at which a bit was read wrong. It goes into the die file as capture_ps, and the model reads
-   a 1 only where development plus the lead is within sense fire.
+   a 1 only where development plus the capture lead is within sense fire.
 
 Output flops fell back to the old bit after a correct read, or missed SAE's rise.
    With trapezoidal integration and a truncation error factor of 15, three reads at code 7 at tt (sample 1)
@@ -133,7 +133,7 @@ The replica bitline ran on far past its trip.
    The group word lines stayed on until the control's done latch ended the read, so at code 3 the replica
    bitline fell to 0.19 V, not to its trip near 1.17 V, and its 1.63 pF drew 2.6 pC a read. Average
    supply current over 8 pairs at code 3 was 76.9 uA against a limit of 70 uA (profile run). SAE now closes
-   the group word lines through a gate in the replica, which the lead shares. The bitline now stops at 0.31 V
+   the group word lines through a gate in the replica, which the word line lead shares. The bitline now stops at 0.31 V
    and the current fell to 73.1 uA, still over. A profile run of 4 pairs at code 3 with a separate supply
    source for each block drew 70.4 uA in all, of which the replica took 40.9 uA (3.2 pC a read and 0.9 pC a
    write for its refresh), the array's periphery 20.2 uA, the control 7.2 uA, the word line drivers

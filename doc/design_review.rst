@@ -26,7 +26,7 @@ First review
        replica word line that leads the data word lines by a chain matched to F.
      - sense_timing rows code_step_min and code_step_max at every corner, with d0_over_f printed
    * - DR2
-     - Without the lead, code 0 fires after the slowest cell has developed at ss, so it cannot fail.
+     - Without the word line lead, code 0 fires after the slowest cell has developed at ss, so it cannot fail.
      - Blocks fastest_code_fails
      - The word line lead of DR1 removes F from the sense delay.
      - macro row fastest_code_fails at every corner

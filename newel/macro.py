@@ -314,10 +314,10 @@ def picoseconds(seconds):
 
 
 def capture_lead(reads):
-    """The lead of sense fire over a cell's own development that the output latch needs to take the cell's 1.
+    """The capture lead: how far sense fire must lead a cell's own development for the output latch to take the cell's 1.
 
     Each bit that holds 1 in a read is one observation: its slack is the read's sense fire less that cell's development
-    in the same read, and it passed if the bit read as 1. The lead is the smallest passing slack above every failing
+    in the same read, and it passed if the bit read as 1. The capture lead is the smallest passing slack above every failing
     one, so every observation at or above it passed. The bench gives it one word read at every code, whose fast codes
     supply the failures.
     """

@@ -5,7 +5,7 @@
 * replica read stop
 * SAE closes the group word lines at once, so the replica bitline stops about a buffer delay past the trip,
 * where it ran on to 0.6 V at tt before the control's done latch ended the read (1.9 pC a read, a third of
-* the supply current). The lead takes the same gate, so the data word lines keep their lag on the group lines.
+* the supply current). The word line lead takes the same gate, so the data word lines keep their lag on the group lines.
 xstop sae rder vss vss vdd vdd rder_open sky130_fd_sc_hd__nor2b_2
 
 * group word lines
@@ -114,7 +114,7 @@ xsae trip vss vss vdd vdd sae sky130_fd_sc_hd__buf_4
 
 * word line lead
 * The trip inverter lags the falling bitline by about 100 ps at tt. The data word lines must trail the
-* group lines by that lag plus the SAE buffer delay, or the code steps fall below 1.2. The lead copies
+* group lines by that lag plus the SAE buffer delay, or the code steps fall below 1.2. The word line lead copies
 * the NAND stage of a group gate, the trip inverter and a buffer (clkbuf_4, which centres the steps at ff and sf).
 xlead_gate rder_open vdd vss vss vdd vdd lead_b sky130_fd_sc_hd__nand2_1
 xlead_p lead lead_b vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
