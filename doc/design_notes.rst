@@ -123,11 +123,12 @@ Eight dies side by side do not fit in the machine's memory.
    memory slots (3.2 GB each, with 3 GB left for the rest) for each ngspice run, and waits for a free one.
 
 A die takes more than its budget of CPU time.
-   139 cycles at about 16 s a cycle (gear, factor 15, 3 fC, profile runs with three runs side by side)
-   come to about 37 CPU-minutes a die, where the plan budgets 10, and the 11 dies of a whole sign-off run
-   take two waves of the memory slots, about 80 minutes where the aim is 30. The time goes into device
-   evaluation at several hundred accepted time points a cycle, and the kit's model cards leave no cheaper
-   device. Listed in signoff/pending as macro_cpu.
+   In the sign-off run in CI of the 1 fC bench (schematic, six runs side by side), a die's 139 cycles took
+   12.6 to 15.8 CPU-seconds each, 30 to 36 CPU-minutes a die where the plan budgets 10, and the whole CI run
+   took about 75 minutes where the aim is 30. The time goes into device evaluation, and the kit's model
+   cards leave no cheaper device; the 1 fC charge tolerance that the output flops need costs about a sixth
+   of it (rerun of the tt sample 1 first phase: 978 against 840 CPU-seconds). Listed in signoff/pending as
+   macro_cpu.
 
 The replica bitline ran on far past its trip.
    The group word lines stayed on until the control's done latch ended the read, so at code 3 the replica
