@@ -28,9 +28,9 @@ sim-typ: netlists
 corners: netlists
 	signoff run $(CONFIG)
 
-# Trim search on the model of one corner, from that corner's last macro runs
-trim-search:
-	python3 -m newel.model --corner $(CORNER) --work build/trim/$(CORNER)
+# Trim search on the model of one corner, from that corner's own block runs
+trim-search: netlists
+	signoff sim $(CONFIG) trim_search --corner $(CORNER)
 
 # Self-checking bench of the trim search around the model
 trim-logic:

@@ -1,8 +1,6 @@
 """Trim search on the timed model"""
 
 import argparse
-import glob
-import os
 import re
 import subprocess
 import sys
@@ -64,49 +62,24 @@ def read_die(path):
     return plain, sense, development
 
 
-def corner_die(paths, out):
-    """One die for a corner: the slowest cell and the fastest sense delay of each code over its samples."""
-    if not paths:
-        raise RuntimeError("no die files to merge")
-    dies = [read_die(path) for path in paths]
-    lines = []
-    for key in ("clk_to_rwl_ps", "sae_to_dout_ps", "capture_ps", "leak_na"):
-        values = [plain[key] for plain, _, _ in dies if key in plain]
-        if values:
-            lines.append(f"{key} {max(values)}")
-    for code in range(8):
-        values = [sense[code] for _, sense, _ in dies if code in sense]
-        if len(values) != len(dies):
-            raise RuntimeError(f"a die file lacks the sense delay of code {code}")
-        lines.append(f"sense_ps {code} {min(values)}")
-    for word in range(16):
-        for bit in range(16):
-            values = [development.get((word, bit), 1000000) for _, _, development in dies]
-            lines.append(f"dev_ps {word} {bit} {max(values)}")
-    Path(out).write_text("\n".join(lines) + "\n")
-    return out
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--die", help="one die file")
-    parser.add_argument("--corner", help="merge the die files of this corner's last macro runs under build/signoff")
-    parser.add_argument("--work", default="build/trim", help="run folder")
+    parser.add_argument("--die", help="a model parameter file; without it, the block runs of signoff's corner make one")
+    parser.add_argument("--work", help="run folder (default: signoff's, or build/trim)")
     args = parser.parse_args(argv)
-    if bool(args.die) == bool(args.corner):
-        parser.error("give --die or --corner")
-    die = args.die
-    if args.corner:
-        found = sorted(set(glob.glob(f"build/signoff/*/spec/macro/{args.corner}/die.txt")
-                           + glob.glob(f"build/signoff/*/spec/macro/{args.corner}_sample_*/die.txt")))
-        if not found:
-            print(f"no die files of corner {args.corner} under build/signoff: run 'make corners' (or the macro bench at that corner) first",
-                  file=sys.stderr)
-            return 1
-        print(f"merging {len(found)} die files of corner {args.corner}")
-        Path(args.work).mkdir(parents=True, exist_ok=True)
-        die = corner_die(found, os.path.join(args.work, f"{args.corner}.die.txt"))
-    result = search(die, args.work)
+    try:
+        if args.die:
+            result = search(args.die, args.work or "build/trim")
+        else:
+            from newel import blocks
+
+            setting = blocks.Setting.from_environment(args.work)
+            blocks.characterise(setting)
+            result = search(setting.folder / "model.txt", setting.folder / "trim")
+            print(f"cpu_s = {setting.cpu_seconds:.0f}")
+    except (RuntimeError, subprocess.SubprocessError) as error:
+        print(f"trim search failed: {error}", file=sys.stderr)
+        return 1
     print(f"trim_code = {result['code']}")
     print(f"trim_fail = {int(result['fail'])}")
     print(f"model_access_ns = {result['model_access_ns']:.3f}")

@@ -84,9 +84,10 @@ module trim_search (
 
                 // the last read is compared here, then the code is judged
                 FLUSH: begin
+                    // A pass at code 0 means the fastest code cannot fail, so the die's timing is suspect
                     if (!(failed || mismatch)) begin
                         trim <= (code == 3'd7) ? 3'd7 : code + 3'd1;
-                        trim_fail <= (code == 3'd7);
+                        trim_fail <= (code == 3'd7) || (code == 3'd0);
                         state <= IDLE;
                         done <= 1'b1;
                         busy <= 1'b0;

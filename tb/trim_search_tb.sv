@@ -116,7 +116,7 @@ module trim_search_tb;
     initial begin
         if (!$value$plusargs("cases=%s", folder)) folder = "tests/cases";
         check_die("die_pass3", 4, 1'b0);
-        check_die("die_pass0", 1, 1'b0);
+        check_die("die_pass0", 1, 1'b1);
         check_die("die_pass6", 7, 1'b0);
         check_die("die_pass7", 7, 1'b1);
         check_die("die_none", 7, 1'b1);

@@ -1,59 +1,137 @@
-"""Macro bench measurement tests: the capture lead and the die file."""
+"""Macro bench and block run measurement tests"""
 
 import pytest
 
-from newel.macro import NEVER_PS, Read, capture_lead, die_records
+from newel import blocks
+from newel.macro import ALL_ONES, CYCLE_LIMIT, die_plan, sense_ratio
 from newel.model import read_die
+from newel.transient import NEVER_PS, Read, capture_windows
 
 PS = 1e-12
 
 
-def read(sense_ps, developments_ps, value):
+def read(sense_ps, developments_ps, value, holds_ps=None):
     """A read of a word whose bits in developments_ps hold 1, fired sense_ps after RWL, that gave value."""
     done = Read(word=0, expected=sum(1 << bit for bit in developments_ps), code=0, value=value)
     done.rwl, done.sae = 0.0, sense_ps * PS
     done.development = {bit: delay * PS for bit, delay in developments_ps.items()}
+    done.hold = {bit: delay * PS for bit, delay in (holds_ps or {}).items()}
     return done
 
 
-def test_lead_is_smallest_passing_slack_above_every_failure():
-    # slacks: bit 0 fails at 40 ps, bit 1 passes at 70 ps, bit 2 passes at 120 ps
-    reads = [read(300, {0: 260, 1: 230}, 0b10), read(400, {2: 280}, 0b100)]
-    lead, failures = capture_lead(reads)
+# sense ratio
+
+def test_ratio_low_end_nearer_its_limit():
+    low, high, ratio = sense_ratio([1.25, 1.5], 1.0)
+    assert (low, high) == (1.25, 1.5)
+    assert ratio == 1.25
+
+
+def test_ratio_high_end_nearer_its_limit():
+    low, high, ratio = sense_ratio([1.9, 1.5], 1.0)
+    assert (low, high) == (1.5, 1.9)
+    assert ratio == 1.9
+
+
+def test_ratio_scales_with_the_slowest_cell():
+    _, _, ratio = sense_ratio([600e-12, 640e-12], 400e-12)
+    assert ratio == pytest.approx(1.5)
+
+
+# capture windows
+
+def test_capture_lead_is_the_smallest_over_captured_bits():
+    # bit 0 leads by 40 ps but was missed, bits 1 and 2 lead by 70 and 120 ps and were captured
+    reads = [read(300, {0: 260, 1: 230}, 0b10, {1: 700}), read(400, {2: 280}, 0b100, {2: 650})]
+    lead, hold = capture_windows(reads)
     assert lead == pytest.approx(70 * PS)
-    assert failures == 1
+    assert hold == pytest.approx(650 * PS)
 
 
-def test_a_pass_below_a_failure_does_not_set_the_lead():
-    # bit 0 passes at 20 ps, yet bit 1 fails at 50 ps: only slacks above 50 ps are trusted
-    reads = [read(300, {0: 280, 1: 250}, 0b01), read(500, {2: 400}, 0b100)]
-    lead, failures = capture_lead(reads)
-    assert lead == pytest.approx(100 * PS)
-    assert failures == 1
-
-
-def test_cells_that_never_developed_are_left_out():
-    reads = [read(300, {0: NEVER_PS, 1: 200}, 0b10)]
-    lead, _ = capture_lead(reads)
+def test_cells_that_never_developed_give_no_lead():
+    reads = [read(300, {0: NEVER_PS, 1: 200}, 0b11, {1: 500})]
+    lead, _ = capture_windows(reads)
     assert lead == pytest.approx(100 * PS)
 
 
-def test_no_pass_above_the_failures_is_an_error():
-    with pytest.raises(RuntimeError, match="capture lead is unknown"):
-        capture_lead([read(300, {0: 200}, 0)])
+def test_no_captured_bit_is_an_error():
+    with pytest.raises(RuntimeError, match="capture windows are unknown"):
+        capture_windows([read(300, {0: 200}, 0)])
 
 
-def test_no_developed_cell_is_an_error():
-    with pytest.raises(RuntimeError, match="capture lead is unknown"):
-        capture_lead([read(300, {}, 0)])
+# die plan
+
+def test_die_plan_fits_its_cycles_and_reads_after_each_write():
+    plan = die_plan(4)
+    assert len(plan.cycles) <= CYCLE_LIMIT
+    previous = None
+    for cycle in plan.cycles:
+        if cycle.ce and not cycle.we:
+            assert previous.ce and previous.we and previous.addr == cycle.addr and previous.din == cycle.din
+        previous = cycle
+    codes = [cycle.trim for cycle in plan.cycles if cycle.ce and not cycle.we and cycle.din == ALL_ONES]
+    assert codes == [0, 0, 7, 7]
 
 
-def test_die_file_carries_the_capture_lead(tmp_path):
-    die = tmp_path / "die.txt"
-    sense = {code: (500 + 100 * code) * PS for code in range(8)}
-    development = {(word, bit): 250 * PS for word in range(16) for bit in range(16)}
-    die.write_text(die_records(900 * PS, 450 * PS, 85 * PS, sense, development))
-    plain, read_sense, read_development = read_die(die)
-    assert plain == {"clk_to_rwl_ps": 900, "sae_to_dout_ps": 450, "capture_ps": 85}
-    assert read_sense[7] == 1200
-    assert read_development[(15, 15)] == 250
+# block run readers
+
+LOG = "\n".join([
+    "rwl0_rise           =  5.2000e-08",
+    "sense0_rise         =  5.2300e-08",
+    " meas tran sense1_rise when v(sense1)=vexprint5 rise=1 from=51n failed!",
+])
+
+
+def test_developments_from_rises_and_failures():
+    assert blocks.developments(LOG, rows=1, columns=2) == [300, NEVER_PS]
+
+
+def test_a_path_with_no_line_is_an_error():
+    with pytest.raises(RuntimeError, match="path 1"):
+        blocks.developments(LOG.split("\n")[0] + "\n" + LOG.split("\n")[1], rows=1, columns=2)
+
+
+def test_a_row_with_no_word_line_is_an_error():
+    with pytest.raises(RuntimeError, match="row 0"):
+        blocks.developments("sense0_rise = 5.23e-08\n", rows=1, columns=1)
+
+
+def test_printed_takes_the_last_value():
+    assert blocks.printed("capture_ps = 20\ncapture_ps = 31.5\n", "capture_ps") == 31.5
+
+
+def test_printed_missing_or_garbled_fails():
+    with pytest.raises(RuntimeError, match="printed no"):
+        blocks.printed("other = 1\n", "capture_ps")
+    with pytest.raises(RuntimeError, match="not a number"):
+        blocks.printed("capture_ps = fast\n", "capture_ps")
+
+
+def test_model_file_carries_the_slowest_path(tmp_path):
+    parameters = blocks.Parameters(sense_ps={code: 500 + 100 * code for code in range(8)}, development_ps=[250, 410, 300],
+                                   capture_ps=30, clk_to_rwl_ps=1300, sae_to_dout_ps=320, leak_na=5)
+    path = tmp_path / "model.txt"
+    path.write_text(parameters.records())
+    plain, sense, development = read_die(path)
+    assert plain == {"clk_to_rwl_ps": 1300, "sae_to_dout_ps": 320, "capture_ps": 30, "leak_na": 5}
+    assert sense[7] == 1200 and sense[0] == 500
+    assert development[(0, 0)] == 410 and development[(15, 15)] == 410
+
+
+HEADER = "* tt sample 2\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.option seed=2 reltol=1e-3\n.temp 25\n"
+
+
+def test_block_models_replace_the_die_draw(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    setting = blocks.Setting(tmp_path, header, tmp_path / "cells.spice", 1.8)
+    nominal, drawn = setting.models(), setting.models(1003)
+    assert ".param MC_MM_SWITCH=0" in nominal and ".option seed=1 reltol=1e-3" in nominal
+    assert ".param MC_MM_SWITCH=1" in drawn and ".option seed=1003 reltol=1e-3" in drawn
+
+
+def test_a_header_without_the_switch_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".option seed=2\n")
+    with pytest.raises(RuntimeError, match="MC_MM_SWITCH"):
+        blocks.Setting(tmp_path, header, tmp_path / "cells.spice", 1.8).models()

@@ -1,0 +1,184 @@
+"""Block runs for the timed model"""
+
+import os
+import re
+import resource
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CODES = 8
+NEVER_PS = 1000000
+# Four batches of 64 read paths, each batch its own fixed seed, so every corner's model draws the same 256 cells
+PATH_SEEDS = (1001, 1002, 1003, 1004)
+PATHS_PER_BATCH = 64
+TROUBLE = re.compile(r"(?m)^.*(?:\bError\b|\berror:|Timestep too small|simulation\(s\) aborted|Unable to open|"
+                     r"Too (?:few|many) parameters|no such vector|Undefined parameter).*$")
+
+
+@dataclass
+class Setting:
+    """Where the block runs take their corner from: signoff's header and cells for this corner and sample."""
+
+    folder: Path
+    header_path: Path
+    netlist: Path
+    vdd: float
+    corner: str = ""
+    cpu_seconds: float = 0.0
+
+    @classmethod
+    def from_environment(cls, folder=None):
+        names = ("vdd", "dir", "header", "netlist")
+        if missing := [name for name in names if not os.environ.get(f"SIGNOFF_{name.upper()}")]:
+            raise RuntimeError(f"SIGNOFF_{missing[0].upper()} is not set; the block runs take their corner from signoff")
+        folder = Path(folder or os.environ["SIGNOFF_DIR"]).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        return cls(folder, Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+                   float(os.environ["SIGNOFF_VDD"]), os.environ.get("SIGNOFF_CORNER", ""))
+
+    def models(self, seed=None):
+        """The corner's header with the die's own mismatch replaced: none, or the draw of a fixed seed."""
+        text, switches = re.subn(r"(?m)^\.param MC_MM_SWITCH=\d", f".param MC_MM_SWITCH={int(seed is not None)}", self.header_path.read_text())
+        text, seeds = re.subn(r"(?m)^\.option seed=\d+", f".option seed={seed or 1}", text)
+        if switches != 1 or seeds != 1:
+            raise RuntimeError("the corner's header has no single MC_MM_SWITCH parameter and seed option to set")
+        return text
+
+
+@dataclass
+class Parameters:
+    """The model's figures of one corner, in ps and nA."""
+
+    sense_ps: dict = field(default_factory=dict)
+    development_ps: list = field(default_factory=list)
+    capture_ps: int = 0
+    clk_to_rwl_ps: int = 0
+    sae_to_dout_ps: int = 0
+    leak_na: int = 0
+
+    @property
+    def slowest_ps(self):
+        return max(self.development_ps)
+
+    def records(self):
+        lines = [f"clk_to_rwl_ps {self.clk_to_rwl_ps}", f"sae_to_dout_ps {self.sae_to_dout_ps}",
+                 f"capture_ps {self.capture_ps}", f"leak_na {self.leak_na}"]
+        lines += [f"sense_ps {code} {self.sense_ps[code]}" for code in range(CODES)]
+        lines.append(f"dev_default_ps {self.slowest_ps}")
+        return "\n".join(lines) + "\n"
+
+
+def progress(text):
+    print(f"blocks: {text}", flush=True)
+
+
+def deck_body(path, changes=()):
+    """A bench deck without its title line, with its includes made absolute and its parameters changed."""
+    lines = Path(path).read_text().split("\n")[1:]
+    text = "\n".join(lines)
+    text = re.sub(r'(?m)^\.include\s+"?\.\./([^"\s]+)"?', lambda match: f'.include "{ROOT / match[1]}"', text)
+    for old, new in changes:
+        if old not in text:
+            raise RuntimeError(f"{path} has no line {old!r} to change")
+        text = text.replace(old, new)
+    return text
+
+
+def run_deck(setting, name, deck, models, changes=()):
+    """Run one bench deck at the setting's corner; returns its log text."""
+    run = setting.folder / f"{name}.sp"
+    log = setting.folder / f"{name}.log"
+    run.write_text(f"* newel-sram block run {name}\n{models}\n.include \"{setting.netlist}\"\n{deck_body(ROOT / deck, changes)}\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", str(run)], stdout=output, stderr=subprocess.STDOUT, cwd=setting.folder)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    setting.cpu_seconds += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or (trouble := TROUBLE.findall(text)):
+        reason = trouble[0].strip() if done.returncode == 0 else f"exit code {done.returncode}"
+        raise RuntimeError(f"ngspice failed on {run}: {reason}; see {log}")
+    return text
+
+
+def printed(text, name):
+    """The last value printed as 'name = number'."""
+    found = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)", text)
+    if not found:
+        raise RuntimeError(f"the block run printed no {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise RuntimeError(f"the block run printed {name} = {found[-1]}, not a number") from None
+
+
+def developments(text, rows=4, columns=16):
+    """Each path's bitline development in ps, from its row's RWL rise to its sense node's rise; never where it failed."""
+    rises = {name: value for name, value in re.findall(r"(?m)^(\w+_rise)\s*=\s*(\S+)", text)}
+    failed = set(re.findall(r"(?m)^\s*meas tran (\w+_rise) .*failed!", text))
+    found = []
+    for row in range(rows):
+        if f"rwl{row}_rise" not in rises:
+            raise RuntimeError(f"row {row} raised no read word line")
+        for path in range(row * columns, (row + 1) * columns):
+            name = f"sense{path}_rise"
+            if name in rises:
+                found.append(int(round((float(rises[name]) - float(rises[f"rwl{row}_rise"])) * 1e12)))
+            elif name in failed:
+                found.append(NEVER_PS)
+            else:
+                raise RuntimeError(f"the read path run printed nothing for path {path}")
+    return found
+
+
+# Block runs
+
+def sense_delays(setting, refresh=True):
+    changes = () if refresh else ((".param refresh=1", ".param refresh=0"),)
+    text = run_deck(setting, "sense_timing" + ("" if refresh else "_dc"), "tb/sense_timing.sp", setting.models(), changes)
+    return {code: int(round(printed(text, f"sense_delay_ps_c{code}"))) for code in range(CODES)}
+
+
+def read_paths(setting, fresh=True):
+    found = []
+    for seed in PATH_SEEDS:
+        changes = () if fresh else ((".param fresh=1", ".param fresh=0"),)
+        name = f"read_paths_{seed}" + ("" if fresh else "_dc")
+        found += developments(run_deck(setting, name, "tb/read_paths.sp", setting.models(seed), changes))
+    return found
+
+
+def characterise(setting):
+    """Run every block deck at the corner and return the model's parameters."""
+    parameters = Parameters()
+    progress(f"corner {setting.corner or '?'}: replica path at every code")
+    parameters.sense_ps = sense_delays(setting)
+    progress(f"{len(PATH_SEEDS) * PATHS_PER_BATCH} read paths with mismatch, {len(PATH_SEEDS)} batches")
+    parameters.development_ps = read_paths(setting)
+    if len(parameters.development_ps) != len(PATH_SEEDS) * PATHS_PER_BATCH:
+        raise RuntimeError(f"the read path runs gave {len(parameters.development_ps)} paths")
+    progress("capture lead of the output flop")
+    parameters.capture_ps = int(round(printed(run_deck(setting, "capture", "tb/capture.sp", setting.models()), "capture_ps")))
+    progress("periphery: clock to read word line, SAE to dout")
+    text = run_deck(setting, "periphery", "tb/periphery.sp", setting.models())
+    parameters.clk_to_rwl_ps = int(round(printed(text, "clk_to_rwl_ps")))
+    parameters.sae_to_dout_ps = int(round(printed(text, "sae_to_dout_ps")))
+    progress("array leakage in retention")
+    text = run_deck(setting, "retention", "tb/retention.sp", setting.models())
+    parameters.leak_na = int(round(printed(text, "leakage_ua") * 1000))
+    (setting.folder / "model.txt").write_text(parameters.records())
+    progress(f"slowest development {parameters.slowest_ps} ps, capture lead {parameters.capture_ps} ps, "
+             f"{setting.cpu_seconds:.0f} CPU seconds")
+    return parameters
+
+
+def kept_code(folder=None):
+    """The corner's trim code from its block runs and the trim search on the model: (code, trim_fail)."""
+    from newel import model
+
+    setting = Setting.from_environment(folder)
+    characterise(setting)
+    found = model.search(setting.folder / "model.txt", setting.folder / "trim")
+    return found["code"], found["fail"]

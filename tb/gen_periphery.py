@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+"""Periphery deck generator"""
+
+import sys
+from pathlib import Path
+
+ROWS = 16
+BITS = 16
+ROW = 5
+PERIOD = 50
+FIRST_EDGE = 25
+# idle, write 0s, read, write 1s, read, write 0s, read
+WRITES = [0, 1, 0, 1, 0, 1, 0]
+DATA = [0, 0, 0, 1, 1, 0, 0]
+ACCESS = [0, 1, 1, 1, 1, 1, 1]
+STOP = FIRST_EDGE + len(WRITES) * PERIOD - PERIOD / 2
+CONTROL = "clk ce we ret addr0 addr1 addr2 addr3 sae ra0 ra1 ra2 ra3 rder wre pre_b park rfe vdd 0"
+
+
+def pulse_source(name, levels):
+    """A source through the bench's 500 ohm that moves with 100 ps edges on the falling clock edge before each access."""
+    points, level = ["0 0 10n {vdd*%d}" % levels[0]], levels[0]
+    for cycle, value in enumerate(levels):
+        if value != level:
+            time = FIRST_EDGE + cycle * PERIOD - PERIOD / 2
+            points.append(f"{time - 0.05:g}n {{vdd*{level}}} {time + 0.05:g}n {{vdd*{value}}}")
+            level = value
+    return [f"v{name} {name}_source 0 pwl({' '.join(points)})", f"r{name} {name}_source {name} 500"]
+
+
+def deck_text():
+    lines = ["* Periphery timing of a read", "* typed out by tb/gen_periphery.py", "",
+             ".include ../spice/replica.spice", "",
+             ".param vdd=1.8",
+             "* Gear for the flops, as in the macro bench",
+             ".options klu method=gear chgtol=1e-15 trtol=15", "",
+             "* supplies, bench drivers on their own",
+             "vdd vdd 0 pwl(0 0 10n {vdd})",
+             "vdda vdda 0 pwl(0 0 10n {vdd})",
+             "vbench vbench 0 pwl(0 0 10n {vdd})", ""]
+
+    # inputs
+    clock = ["0 0"]
+    for cycle in range(len(WRITES)):
+        edge = FIRST_EDGE + cycle * PERIOD
+        clock.append(f"{edge - 0.05:g}n 0 {edge + 0.05:g}n {{vdd}} {edge + PERIOD / 2 - 0.05:g}n {{vdd}} {edge + PERIOD / 2 + 0.05:g}n 0")
+    lines += ["* inputs: idle, then write 0s, read, write 1s, read, write 0s, read on one row",
+              f"vclk clk_source 0 pwl({' '.join(clock)})", "rclk clk_source clk 500"]
+    lines += pulse_source("ce", ACCESS) + pulse_source("we", WRITES) + pulse_source("data", DATA)
+    lines += ["rret ret 0 500"]
+    lines += [f"raddr{bit} {'vbench' if ROW >> bit & 1 else '0'} addr{bit} 500" for bit in range(4)]
+    lines += ["* the slowest code, so that every read develops at every corner",
+              "rtrim0 vbench trim0 1k", "rtrim1 vbench trim1 1k", "rtrim2 vbench trim2 1k", ""]
+
+    # control, decoder and rows
+    lines += ["* control, decoder and word line drivers",
+              f"xcontrol {CONTROL} control",
+              "xdecoder ra0 ra1 ra2 ra3 " + " ".join(f"sel{row}" for row in range(ROWS)) + " vdd 0 row_decoder"]
+    lines += [f"xrow{row} sel{row} rde wre rwl{row} wwl{row} lcl{row} vdd vdda 0 wl_driver" for row in range(ROWS)]
+    lines += ["* idle rows as lumped loads of 16 cells and wire, the accessed row with its own cells and 12 fF (estimates)"]
+    for row in range(ROWS):
+        wire = (12, 12, 12) if row == ROW else (22, 30, 20)
+        lines += [f"crwl{row} rwl{row} 0 {wire[0]}f", f"cwwl{row} wwl{row} 0 {wire[1]}f", f"clcl{row} lcl{row} 0 {wire[2]}f"]
+    lines += ["* control wire estimates, as at the top level",
+              "cclk clk 0 12f", "cpre_b pre_b 0 12f", "cpark park 0 12f", "csae sae 0 12f", "crde rde 0 8f", "cwre wre 0 8f", ""]
+
+    # replica and read paths
+    lines += ["* replica",
+              "xreplica rder rfe trim0 trim1 trim2 pre_b park sae rde vdd 0 replica", "",
+              "* accessed cells, each on its own bitline with 15 fF of wire and idle junctions (estimate)",
+              "xdata_drive data 0 0 vbench vbench wbl sky130_fd_sc_hd__buf_4"]
+    for bit in range(BITS):
+        lines += [f"xcell{bit} wbl rbl{bit} wwl{ROW} rwl{ROW} lcl{ROW} vdda 0 bitcell",
+                  f"xpre{bit} pre_b park rbl{bit} vdd 0 precharge",
+                  f"xsense{bit} rbl{bit} sae dout{bit} vdd 0 sense_stage",
+                  f"crbl{bit} rbl{bit} 0 15f",
+                  f"xnext{bit} dout{bit} 0 0 vbench vbench next{bit} sky130_fd_sc_hd__buf_1",
+                  f"cdout{bit} dout{bit} 0 10f"]
+    lines.append("")
+
+    # measures
+    bits = " ".join(str(bit) for bit in range(BITS))
+    lines += [".control",
+              "set num_threads=1",
+              "save v(vdd) v(clk) v(sae) v(rwl%d) " % ROW + " ".join(f"v(dout{bit})" for bit in range(BITS)),
+              f"tran 20p {STOP:g}n 0 2n uic",
+              "let half = v(vdd)[length(time) - 1] / 2",
+              "",
+              "* clock to word line on both reads of 1s and 0s",
+              *(f"meas tran {name} when v({node})=$&half rise=1 from={FIRST_EDGE + cycle * PERIOD - 1}n"
+                for cycle in (4, 6) for name, node in ((f"clk_{cycle}", "clk"), (f"rwl_{cycle}", f"rwl{ROW}"), (f"sae_{cycle}", "sae"))),
+              "let clk_to_rwl_ps = max(rwl_4 - clk_4, rwl_6 - clk_6) * 1e12",
+              "echo \"clk_to_rwl_ps = $&clk_to_rwl_ps\"",
+              "",
+              "* SAE to dout, rising on the read of 1s and falling on the read of 0s",
+              "set worst = 0",
+              f"foreach bit {bits}",
+              f"  meas tran up_$bit when v(dout$bit)=$&half rise=1 from={FIRST_EDGE + 4 * PERIOD}n to={FIRST_EDGE + 5 * PERIOD}n",
+              f"  meas tran down_$bit when v(dout$bit)=$&half fall=1 from={FIRST_EDGE + 6 * PERIOD}n",
+              "  let slower = max(up_$bit - sae_4, down_$bit - sae_6) * 1e12",
+              "  let larger = max($worst, slower)",
+              "  set worst = \"$&larger\"",
+              "end",
+              "echo \"sae_to_dout_ps = $worst\"",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("periphery.sp")
+    target.write_text(deck_text())
+    print(f"wrote {target}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""Read path deck generator"""
+
+import sys
+from pathlib import Path
+
+ROWS = 4
+COLUMNS = 16
+PATHS = ROWS * COLUMNS
+SENSE_P = "L=0.35 W=1.5"
+SENSE_N = "L=1 W=0.42"
+JUNCTIONS = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' "
+             "ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1")
+
+
+def deck_text():
+    lines = ["* Read paths of one batch of cells", "* typed out by tb/gen_read_paths.py", "",
+             ".param vdd=1.8",
+             "* 1 writes a 1 in the cycle before the read; 0 leaves every X at its DC level",
+             ".param fresh=1",
+             "* Gear and a tight truncation error resolve each sense node's edge",
+             ".options klu method=gear trtol=1", ""]
+
+    # supplies and row timing
+    lines += ["* supplies",
+              "vdd vdd 0 {vdd}",
+              "vdda vdda 0 {vdd}",
+              "vbench vbench 0 {vdd}", "",
+              "* one write in the clock's high phase at 20 MHz, then a read in the next cycle",
+              "vwre wre_source 0 pwl(0 0 1n 0 1.1n {vdd*fresh} 26n {vdd*fresh} 26.1n 0)",
+              "vrde rde_source 0 pwl(0 0 52n 0 52.1n {vdd} 56n {vdd} 56.1n 0)",
+              "vpre pre_source 0 pwl(0 0 51.5n 0 51.6n {vdd} 56.5n {vdd} 56.6n 0)",
+              "vdata data_source 0 {vdd}",
+              "rsel vbench sel 1k",
+              "rpark park 0 1k", ""]
+
+    # drivers and rows
+    lines.append("* row drivers and word line wire, about 75 um at 0.16 fF/um (estimate)")
+    for row in range(ROWS):
+        lines += [f"xwre_drive{row} wre_source 0 0 vbench vbench wre{row} sky130_fd_sc_hd__buf_2",
+                  f"xrde_drive{row} rde_source 0 0 vbench vbench rde{row} sky130_fd_sc_hd__buf_2",
+                  f"xpre_drive{row} pre_source 0 0 vbench vbench pre_b{row} sky130_fd_sc_hd__buf_4",
+                  f"xdata_drive{row} data_source 0 0 vbench vbench wbl{row} sky130_fd_sc_hd__buf_4",
+                  f"xrow{row} sel rde{row} wre{row} rwl{row} wwl{row} lcl{row} vdd vdda 0 wl_driver",
+                  f"crwl{row} rwl{row} 0 12f", f"cwwl{row} wwl{row} 0 12f", f"clcl{row} lcl{row} 0 12f"]
+    lines.append("")
+
+    # paths
+    lines += ["* paths: cell, read bitline, precharge and the sense stage's skewed inverter",
+              "* Each bitline carries 10 fF of wire and about 5 fF of junction of 15 idle read devices, and",
+              "* each sense node the flop's data input, about 2 fF (estimates)."]
+    for path in range(PATHS):
+        row = path // COLUMNS
+        lines += [f"xcell{path} wbl{row} rbl{path} wwl{row} rwl{row} lcl{row} vdda 0 bitcell",
+                  f"xpre{path} pre_b{row} park rbl{path} vdd 0 precharge",
+                  f"xsp{path} sense{path} rbl{path} vdd vdd sky130_fd_pr__pfet_01v8_lvt {SENSE_P} nf=1 {JUNCTIONS}",
+                  f"xsn{path} sense{path} rbl{path} 0 0 sky130_fd_pr__nfet_01v8 {SENSE_N} nf=1 {JUNCTIONS}",
+                  f"crbl{path} rbl{path} 0 15f",
+                  f"csense{path} sense{path} 0 2f"]
+    lines.append("")
+
+    # starting state
+    lines += ["* start every cell at 0 for a write of 1, or at 1 with X settling to its DC level"]
+    for path in range(PATHS):
+        lines.append(f".nodeset v(xcell{path}.x)={{vdd*(1-fresh)}} v(xcell{path}.q)={{vdd*fresh}} v(xcell{path}.qb)={{vdd*(1-fresh)}}")
+    lines.append("")
+
+    # measures
+    lines += [".control",
+              "set num_threads=1",
+              "save v(vdd) " + " ".join(f"v(rwl{row})" for row in range(ROWS)) + " " + " ".join(f"v(sense{path})" for path in range(PATHS)),
+              "tran 20p 57n 0 250p",
+              "let half = v(vdd)[0]/2"]
+    for row in range(ROWS):
+        lines.append(f"meas tran rwl{row}_rise when v(rwl{row})=$&half rise=1")
+    lines.append("* a path that never develops prints a failed measure, which the reader counts as never")
+    for path in range(PATHS):
+        lines.append(f"meas tran sense{path}_rise when v(sense{path})=$&half rise=1 from=51n")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("read_paths.sp")
+    target.write_text(deck_text())
+    print(f"wrote {target}")
+
+
+if __name__ == "__main__":
+    main()

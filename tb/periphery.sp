@@ -1,0 +1,239 @@
+* Periphery timing of a read
+* typed out by tb/gen_periphery.py
+
+.include ../spice/replica.spice
+
+.param vdd=1.8
+* Gear for the flops, as in the macro bench
+.options klu method=gear chgtol=1e-15 trtol=15
+
+* supplies, bench drivers on their own
+vdd vdd 0 pwl(0 0 10n {vdd})
+vdda vdda 0 pwl(0 0 10n {vdd})
+vbench vbench 0 pwl(0 0 10n {vdd})
+
+* inputs: idle, then write 0s, read, write 1s, read, write 0s, read on one row
+vclk clk_source 0 pwl(0 0 24.95n 0 25.05n {vdd} 49.95n {vdd} 50.05n 0 74.95n 0 75.05n {vdd} 99.95n {vdd} 100.05n 0 124.95n 0 125.05n {vdd} 149.95n {vdd} 150.05n 0 174.95n 0 175.05n {vdd} 199.95n {vdd} 200.05n 0 224.95n 0 225.05n {vdd} 249.95n {vdd} 250.05n 0 274.95n 0 275.05n {vdd} 299.95n {vdd} 300.05n 0 324.95n 0 325.05n {vdd} 349.95n {vdd} 350.05n 0)
+rclk clk_source clk 500
+vce ce_source 0 pwl(0 0 10n {vdd*0} 49.95n {vdd*0} 50.05n {vdd*1})
+rce ce_source ce 500
+vwe we_source 0 pwl(0 0 10n {vdd*0} 49.95n {vdd*0} 50.05n {vdd*1} 99.95n {vdd*1} 100.05n {vdd*0} 149.95n {vdd*0} 150.05n {vdd*1} 199.95n {vdd*1} 200.05n {vdd*0} 249.95n {vdd*0} 250.05n {vdd*1} 299.95n {vdd*1} 300.05n {vdd*0})
+rwe we_source we 500
+vdata data_source 0 pwl(0 0 10n {vdd*0} 149.95n {vdd*0} 150.05n {vdd*1} 249.95n {vdd*1} 250.05n {vdd*0})
+rdata data_source data 500
+rret ret 0 500
+raddr0 vbench addr0 500
+raddr1 0 addr1 500
+raddr2 vbench addr2 500
+raddr3 0 addr3 500
+* the slowest code, so that every read develops at every corner
+rtrim0 vbench trim0 1k
+rtrim1 vbench trim1 1k
+rtrim2 vbench trim2 1k
+
+* control, decoder and word line drivers
+xcontrol clk ce we ret addr0 addr1 addr2 addr3 sae ra0 ra1 ra2 ra3 rder wre pre_b park rfe vdd 0 control
+xdecoder ra0 ra1 ra2 ra3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 row_decoder
+xrow0 sel0 rde wre rwl0 wwl0 lcl0 vdd vdda 0 wl_driver
+xrow1 sel1 rde wre rwl1 wwl1 lcl1 vdd vdda 0 wl_driver
+xrow2 sel2 rde wre rwl2 wwl2 lcl2 vdd vdda 0 wl_driver
+xrow3 sel3 rde wre rwl3 wwl3 lcl3 vdd vdda 0 wl_driver
+xrow4 sel4 rde wre rwl4 wwl4 lcl4 vdd vdda 0 wl_driver
+xrow5 sel5 rde wre rwl5 wwl5 lcl5 vdd vdda 0 wl_driver
+xrow6 sel6 rde wre rwl6 wwl6 lcl6 vdd vdda 0 wl_driver
+xrow7 sel7 rde wre rwl7 wwl7 lcl7 vdd vdda 0 wl_driver
+xrow8 sel8 rde wre rwl8 wwl8 lcl8 vdd vdda 0 wl_driver
+xrow9 sel9 rde wre rwl9 wwl9 lcl9 vdd vdda 0 wl_driver
+xrow10 sel10 rde wre rwl10 wwl10 lcl10 vdd vdda 0 wl_driver
+xrow11 sel11 rde wre rwl11 wwl11 lcl11 vdd vdda 0 wl_driver
+xrow12 sel12 rde wre rwl12 wwl12 lcl12 vdd vdda 0 wl_driver
+xrow13 sel13 rde wre rwl13 wwl13 lcl13 vdd vdda 0 wl_driver
+xrow14 sel14 rde wre rwl14 wwl14 lcl14 vdd vdda 0 wl_driver
+xrow15 sel15 rde wre rwl15 wwl15 lcl15 vdd vdda 0 wl_driver
+* idle rows as lumped loads of 16 cells and wire, the accessed row with its own cells and 12 fF (estimates)
+crwl0 rwl0 0 22f
+cwwl0 wwl0 0 30f
+clcl0 lcl0 0 20f
+crwl1 rwl1 0 22f
+cwwl1 wwl1 0 30f
+clcl1 lcl1 0 20f
+crwl2 rwl2 0 22f
+cwwl2 wwl2 0 30f
+clcl2 lcl2 0 20f
+crwl3 rwl3 0 22f
+cwwl3 wwl3 0 30f
+clcl3 lcl3 0 20f
+crwl4 rwl4 0 22f
+cwwl4 wwl4 0 30f
+clcl4 lcl4 0 20f
+crwl5 rwl5 0 12f
+cwwl5 wwl5 0 12f
+clcl5 lcl5 0 12f
+crwl6 rwl6 0 22f
+cwwl6 wwl6 0 30f
+clcl6 lcl6 0 20f
+crwl7 rwl7 0 22f
+cwwl7 wwl7 0 30f
+clcl7 lcl7 0 20f
+crwl8 rwl8 0 22f
+cwwl8 wwl8 0 30f
+clcl8 lcl8 0 20f
+crwl9 rwl9 0 22f
+cwwl9 wwl9 0 30f
+clcl9 lcl9 0 20f
+crwl10 rwl10 0 22f
+cwwl10 wwl10 0 30f
+clcl10 lcl10 0 20f
+crwl11 rwl11 0 22f
+cwwl11 wwl11 0 30f
+clcl11 lcl11 0 20f
+crwl12 rwl12 0 22f
+cwwl12 wwl12 0 30f
+clcl12 lcl12 0 20f
+crwl13 rwl13 0 22f
+cwwl13 wwl13 0 30f
+clcl13 lcl13 0 20f
+crwl14 rwl14 0 22f
+cwwl14 wwl14 0 30f
+clcl14 lcl14 0 20f
+crwl15 rwl15 0 22f
+cwwl15 wwl15 0 30f
+clcl15 lcl15 0 20f
+* control wire estimates, as at the top level
+cclk clk 0 12f
+cpre_b pre_b 0 12f
+cpark park 0 12f
+csae sae 0 12f
+crde rde 0 8f
+cwre wre 0 8f
+
+* replica
+xreplica rder rfe trim0 trim1 trim2 pre_b park sae rde vdd 0 replica
+
+* accessed cells, each on its own bitline with 15 fF of wire and idle junctions (estimate)
+xdata_drive data 0 0 vbench vbench wbl sky130_fd_sc_hd__buf_4
+xcell0 wbl rbl0 wwl5 rwl5 lcl5 vdda 0 bitcell
+xpre0 pre_b park rbl0 vdd 0 precharge
+xsense0 rbl0 sae dout0 vdd 0 sense_stage
+crbl0 rbl0 0 15f
+xnext0 dout0 0 0 vbench vbench next0 sky130_fd_sc_hd__buf_1
+cdout0 dout0 0 10f
+xcell1 wbl rbl1 wwl5 rwl5 lcl5 vdda 0 bitcell
+xpre1 pre_b park rbl1 vdd 0 precharge
+xsense1 rbl1 sae dout1 vdd 0 sense_stage
+crbl1 rbl1 0 15f
+xnext1 dout1 0 0 vbench vbench next1 sky130_fd_sc_hd__buf_1
+cdout1 dout1 0 10f
+xcell2 wbl rbl2 wwl5 rwl5 lcl5 vdda 0 bitcell
+xpre2 pre_b park rbl2 vdd 0 precharge
+xsense2 rbl2 sae dout2 vdd 0 sense_stage
+crbl2 rbl2 0 15f
+xnext2 dout2 0 0 vbench vbench next2 sky130_fd_sc_hd__buf_1
+cdout2 dout2 0 10f
+xcell3 wbl rbl3 wwl5 rwl5 lcl5 vdda 0 bitcell
+xpre3 pre_b park rbl3 vdd 0 precharge
+xsense3 rbl3 sae dout3 vdd 0 sense_stage
+crbl3 rbl3 0 15f
+xnext3 dout3 0 0 vbench vbench next3 sky130_fd_sc_hd__buf_1
+cdout3 dout3 0 10f
+xcell4 wbl rbl4 wwl5 rwl5 lcl5 vdda 0 bitcell
+xpre4 pre_b park rbl4 vdd 0 precharge
+xsense4 rbl4 sae dout4 vdd 0 sense_stage
+crbl4 rbl4 0 15f
+xnext4 dout4 0 0 vbench vbench next4 sky130_fd_sc_hd__buf_1
+cdout4 dout4 0 10f
+xcell5 wbl rbl5 wwl5 rwl5 lcl5 vdda 0 bitcell
+xpre5 pre_b park rbl5 vdd 0 precharge
+xsense5 rbl5 sae dout5 vdd 0 sense_stage
+crbl5 rbl5 0 15f
+xnext5 dout5 0 0 vbench vbench next5 sky130_fd_sc_hd__buf_1
+cdout5 dout5 0 10f
+xcell6 wbl rbl6 wwl5 rwl5 lcl5 vdda 0 bitcell
+xpre6 pre_b park rbl6 vdd 0 precharge
+xsense6 rbl6 sae dout6 vdd 0 sense_stage
+crbl6 rbl6 0 15f
+xnext6 dout6 0 0 vbench vbench next6 sky130_fd_sc_hd__buf_1
+cdout6 dout6 0 10f
+xcell7 wbl rbl7 wwl5 rwl5 lcl5 vdda 0 bitcell
+xpre7 pre_b park rbl7 vdd 0 precharge
+xsense7 rbl7 sae dout7 vdd 0 sense_stage
+crbl7 rbl7 0 15f
+xnext7 dout7 0 0 vbench vbench next7 sky130_fd_sc_hd__buf_1
+cdout7 dout7 0 10f
+xcell8 wbl rbl8 wwl5 rwl5 lcl5 vdda 0 bitcell
+xpre8 pre_b park rbl8 vdd 0 precharge
+xsense8 rbl8 sae dout8 vdd 0 sense_stage
+crbl8 rbl8 0 15f
+xnext8 dout8 0 0 vbench vbench next8 sky130_fd_sc_hd__buf_1
+cdout8 dout8 0 10f
+xcell9 wbl rbl9 wwl5 rwl5 lcl5 vdda 0 bitcell
+xpre9 pre_b park rbl9 vdd 0 precharge
+xsense9 rbl9 sae dout9 vdd 0 sense_stage
+crbl9 rbl9 0 15f
+xnext9 dout9 0 0 vbench vbench next9 sky130_fd_sc_hd__buf_1
+cdout9 dout9 0 10f
+xcell10 wbl rbl10 wwl5 rwl5 lcl5 vdda 0 bitcell
+xpre10 pre_b park rbl10 vdd 0 precharge
+xsense10 rbl10 sae dout10 vdd 0 sense_stage
+crbl10 rbl10 0 15f
+xnext10 dout10 0 0 vbench vbench next10 sky130_fd_sc_hd__buf_1
+cdout10 dout10 0 10f
+xcell11 wbl rbl11 wwl5 rwl5 lcl5 vdda 0 bitcell
+xpre11 pre_b park rbl11 vdd 0 precharge
+xsense11 rbl11 sae dout11 vdd 0 sense_stage
+crbl11 rbl11 0 15f
+xnext11 dout11 0 0 vbench vbench next11 sky130_fd_sc_hd__buf_1
+cdout11 dout11 0 10f
+xcell12 wbl rbl12 wwl5 rwl5 lcl5 vdda 0 bitcell
+xpre12 pre_b park rbl12 vdd 0 precharge
+xsense12 rbl12 sae dout12 vdd 0 sense_stage
+crbl12 rbl12 0 15f
+xnext12 dout12 0 0 vbench vbench next12 sky130_fd_sc_hd__buf_1
+cdout12 dout12 0 10f
+xcell13 wbl rbl13 wwl5 rwl5 lcl5 vdda 0 bitcell
+xpre13 pre_b park rbl13 vdd 0 precharge
+xsense13 rbl13 sae dout13 vdd 0 sense_stage
+crbl13 rbl13 0 15f
+xnext13 dout13 0 0 vbench vbench next13 sky130_fd_sc_hd__buf_1
+cdout13 dout13 0 10f
+xcell14 wbl rbl14 wwl5 rwl5 lcl5 vdda 0 bitcell
+xpre14 pre_b park rbl14 vdd 0 precharge
+xsense14 rbl14 sae dout14 vdd 0 sense_stage
+crbl14 rbl14 0 15f
+xnext14 dout14 0 0 vbench vbench next14 sky130_fd_sc_hd__buf_1
+cdout14 dout14 0 10f
+xcell15 wbl rbl15 wwl5 rwl5 lcl5 vdda 0 bitcell
+xpre15 pre_b park rbl15 vdd 0 precharge
+xsense15 rbl15 sae dout15 vdd 0 sense_stage
+crbl15 rbl15 0 15f
+xnext15 dout15 0 0 vbench vbench next15 sky130_fd_sc_hd__buf_1
+cdout15 dout15 0 10f
+
+.control
+set num_threads=1
+save v(vdd) v(clk) v(sae) v(rwl5) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+tran 20p 350n 0 2n uic
+let half = v(vdd)[length(time) - 1] / 2
+
+* clock to word line on both reads of 1s and 0s
+meas tran clk_4 when v(clk)=$&half rise=1 from=224n
+meas tran rwl_4 when v(rwl5)=$&half rise=1 from=224n
+meas tran sae_4 when v(sae)=$&half rise=1 from=224n
+meas tran clk_6 when v(clk)=$&half rise=1 from=324n
+meas tran rwl_6 when v(rwl5)=$&half rise=1 from=324n
+meas tran sae_6 when v(sae)=$&half rise=1 from=324n
+let clk_to_rwl_ps = max(rwl_4 - clk_4, rwl_6 - clk_6) * 1e12
+echo "clk_to_rwl_ps = $&clk_to_rwl_ps"
+
+* SAE to dout, rising on the read of 1s and falling on the read of 0s
+set worst = 0
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran up_$bit when v(dout$bit)=$&half rise=1 from=225n to=275n
+  meas tran down_$bit when v(dout$bit)=$&half fall=1 from=325n
+  let slower = max(up_$bit - sae_4, down_$bit - sae_6) * 1e12
+  let larger = max($worst, slower)
+  set worst = "$&larger"
+end
+echo "sae_to_dout_ps = $worst"
+.endc
+.end
