@@ -74,9 +74,12 @@ def progress(text):
     print(f"blocks: {text}", flush=True)
 
 
-def deck_body(path, changes=()):
-    """A bench deck without its title line, with its includes made absolute and its parameters changed."""
-    lines = Path(path).read_text().split("\n")[1:]
+def deck_body(path, header, changes=()):
+    """A bench deck without its title line or the header's parameters, with its includes made absolute and its own
+    parameters changed."""
+    given = {name.lower() for name in re.findall(r"(?m)^\.param\s+(\w+)\s*=", header)}
+    lines = [line for line in Path(path).read_text().split("\n")[1:]
+             if not (match := re.match(r"\.param\s+(\w+)\s*=", line)) or match[1].lower() not in given]
     text = "\n".join(lines)
     text = re.sub(r'(?m)^\.include\s+"?\.\./([^"\s]+)"?', lambda match: f'.include "{ROOT / match[1]}"', text)
     for old, new in changes:
@@ -90,7 +93,7 @@ def run_deck(setting, name, deck, models, changes=()):
     """Run one bench deck at the setting's corner; returns its log text."""
     run = setting.folder / f"{name}.sp"
     log = setting.folder / f"{name}.log"
-    run.write_text(f"* newel-sram block run {name}\n{models}\n.include \"{setting.netlist}\"\n{deck_body(ROOT / deck, changes)}\n")
+    run.write_text(f"* newel-sram block run {name}\n{models}\n.include \"{setting.netlist}\"\n{deck_body(ROOT / deck, models, changes)}\n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", str(run)], stdout=output, stderr=subprocess.STDOUT, cwd=setting.folder)

@@ -135,3 +135,18 @@ def test_a_header_without_the_switch_fails(tmp_path):
     header.write_text(".option seed=2\n")
     with pytest.raises(RuntimeError, match="MC_MM_SWITCH"):
         blocks.Setting(tmp_path, header, tmp_path / "cells.spice", 1.8).models()
+
+
+def test_deck_body_leaves_the_corner_its_supply(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* title\n.include ../spice/replica.spice\n.param vdd=1.8\n.param fresh=1\nvdd vdd 0 {vdd}\n")
+    body = blocks.deck_body(deck, ".param vdd=1.5\n.param vret=1.2\n", ((".param fresh=1", ".param fresh=0"),))
+    assert ".param vdd" not in body and ".param fresh=0" in body
+    assert f'.include "{blocks.ROOT / "spice/replica.spice"}"' in body
+
+
+def test_deck_body_change_that_finds_nothing_fails(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* title\n.param fresh=1\n")
+    with pytest.raises(RuntimeError, match="no line"):
+        blocks.deck_body(deck, "", ((".param refresh=1", ".param refresh=0"),))
