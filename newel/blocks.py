@@ -138,10 +138,15 @@ def developments(text, rows=4, columns=16):
 
 # Block runs
 
-def sense_delays(setting, refresh=True):
-    changes = () if refresh else ((".param refresh=1", ".param refresh=0"),)
+def sense_delays(setting, refresh=True, only=None):
+    """Sense delay of every code, or of one, read in the cycle after a refresh or with the replica at its DC level."""
+    changes = [] if refresh else [(".param refresh=1", ".param refresh=0")]
+    codes = range(CODES) if only is None else [only]
+    if only is not None:
+        # run the one code, and skip the steps between codes that were not run
+        changes += [("let code = 0", f"let code = {only}"), ("while code < 8", f"while code < {only + 1}"), ("while k < 7", "while k < 0")]
     text = run_deck(setting, "sense_timing" + ("" if refresh else "_dc"), "tb/sense_timing.sp", setting.models(), changes)
-    return {code: int(round(printed(text, f"sense_delay_ps_c{code}"))) for code in range(CODES)}
+    return {code: int(round(printed(text, f"sense_delay_ps_c{code}"))) for code in codes}
 
 
 def read_paths(setting, fresh=True):

@@ -44,7 +44,7 @@ def progress(text):
 
 def long_term(setting, code):
     """Sense ratio after reads alone: the replica and the 256 read paths with X at its DC level."""
-    sense = blocks.sense_delays(setting, refresh=False)[code]
+    sense = blocks.sense_delays(setting, refresh=False, only=code)[code]
     slowest = max(blocks.read_paths(setting, fresh=False))
     return sense / slowest
 

@@ -3,24 +3,26 @@
 .subckt replica rder wre trim0 trim1 trim2 pre_b park sae rde vdd vss
 
 * replica read stop
-* SAE closes the group word lines at once, so the replica bitline stops about a buffer delay past the trip,
-* where it ran on to 0.6 V at tt before the control's done latch ended the read (1.9 pC a read, a third of
-* the supply current). The word line lead takes the same gate, so the data word lines keep their lag on the group lines.
+* SAE closes the group word lines at once, so the replica bitline stops a few gate delays past the trip
+* and not at the end of the read. The word line lead takes the same gate, so the data word lines keep
+* their lag on the group lines.
 xstop sae rder vss vss vdd vdd rder_open sky130_fd_sc_hd__nor2b_2
 
 * group word lines
 xtrim trim0 trim1 trim2 rder_open g0 g1 g2 g3 g4 g5 g6 g7 vdd vss trim_decoder
-* each group line runs the height of the column, about 50 um of metal (estimate)
-cg0 g0 vss 8f
-cg1 g1 vss 8f
-cg2 g2 vss 8f
-cg3 g3 vss 8f
-cg4 g4 vss 8f
-cg5 g5 vss 8f
-cg6 g6 vss 8f
-cg7 g7 vss 8f
+* each group line runs the height of the column, about 30 um of metal (estimate)
+cg0 g0 vss 5f
+cg1 g1 vss 5f
+cg2 g2 vss 5f
+cg3 g3 vss 5f
+cg4 g4 vss 5f
+cg5 g5 vss 5f
+cg6 g6 vss 5f
+cg7 g7 vss 5f
 
-* replica cells, 12 3 4 5 7 8 11 14 per group
+* replica cells, 7 2 3 3 4 5 6 7 per group
+* Codes 0 to 7 enable 37, 30, 24, 19, 15, 12, 9 and 7 cells. The two top raw steps are kept at 1.23 and 1.25,
+* because codes 0 and 1 fire a few percent early at tt, ff and sf and widen those steps.
 xcell0 rbl g0 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell1 rbl g0 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell2 rbl g0 refresh_wwl refresh_lcl vdd vss replica_cell
@@ -28,82 +30,51 @@ xcell3 rbl g0 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell4 rbl g0 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell5 rbl g0 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell6 rbl g0 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell7 rbl g0 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell8 rbl g0 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell9 rbl g0 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell10 rbl g0 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell11 rbl g0 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell12 rbl g1 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell13 rbl g1 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell14 rbl g1 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell15 rbl g2 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell16 rbl g2 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell17 rbl g2 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell18 rbl g2 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell19 rbl g3 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell20 rbl g3 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell21 rbl g3 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell22 rbl g3 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell23 rbl g3 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell24 rbl g4 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell25 rbl g4 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell26 rbl g4 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell27 rbl g4 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell28 rbl g4 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell29 rbl g4 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell30 rbl g4 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell31 rbl g5 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell32 rbl g5 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell33 rbl g5 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell34 rbl g5 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell35 rbl g5 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell36 rbl g5 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell37 rbl g5 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell38 rbl g5 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell39 rbl g6 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell40 rbl g6 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell41 rbl g6 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell42 rbl g6 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell43 rbl g6 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell44 rbl g6 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell45 rbl g6 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell46 rbl g6 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell47 rbl g6 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell48 rbl g6 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell49 rbl g6 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell50 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell51 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell52 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell53 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell54 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell55 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell56 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell57 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell58 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell59 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell60 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell61 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell62 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell63 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell7 rbl g1 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell8 rbl g1 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell9 rbl g2 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell10 rbl g2 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell11 rbl g2 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell12 rbl g3 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell13 rbl g3 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell14 rbl g3 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell15 rbl g4 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell16 rbl g4 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell17 rbl g4 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell18 rbl g4 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell19 rbl g5 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell20 rbl g5 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell21 rbl g5 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell22 rbl g5 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell23 rbl g5 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell24 rbl g6 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell25 rbl g6 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell26 rbl g6 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell27 rbl g6 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell28 rbl g6 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell29 rbl g6 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell30 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell31 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell32 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell33 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell34 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell35 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell36 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
 
 * bitline load
-* The MIM load puts codes 3 and 4 at 1.2 and 1.6 times a typical cell's bitline development at tt,
-* and at 1.6 and 2.0 times at ss.
-* The bitline wire is about 50 um of metal (estimate).
-xload1 rbl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
-xload2 rbl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
-crbl rbl vss 8f
+* One 18.6 x 18.6 um plate (0.70 pF) puts code 0 at 0.76 of a typical cell's bitline development at ss
+* and code 7 at 2.27 times it at ff. The bitline runs on well past its trip in every read, so the charge of a
+* read follows this plate.
+xload1 rbl vss sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6 MF=1 m=1
+* bitline wire, about 30 um of metal (estimate)
+crbl rbl vss 5f
 
 * precharge and park
-* Eight precharge cells restore the 1.6 pF bitline from a code 7 read in 4.3 ns at ss.
+* Four precharge cells restore the bitline to 95 % of vdd in 3.6 ns at ss after a code 7 read.
 xpre0 pre_b park rbl vdd vss precharge
 xpre1 pre_b park rbl vdd vss precharge
 xpre2 pre_b park rbl vdd vss precharge
 xpre3 pre_b park rbl vdd vss precharge
-xpre4 pre_b park rbl vdd vss precharge
-xpre5 pre_b park rbl vdd vss precharge
-xpre6 pre_b park rbl vdd vss precharge
-xpre7 pre_b park rbl vdd vss precharge
 
 * trip inverter, the devices of the sense stage
 xtrip_p trip rbl vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -116,8 +87,10 @@ xsae trip vss vss vdd vdd sae sky130_fd_sc_hd__buf_4
 * The trip inverter lags the falling bitline by about 100 ps at tt. The data word lines must trail the
 * group lines by that lag plus the SAE buffer delay, or the code steps fall below 1.2. The word line lead copies
 * the NAND stage of a group gate, the trip inverter and a buffer (clkbuf_4, which centres the steps at ff and sf).
+* Its pull-up is a minimum-length standard pfet in place of the trip inverter's low-threshold one. That takes
+* about 17 ps off the lead at every corner, which keeps the first code step below 1.33 at ff.
 xlead_gate rder_open vdd vss vss vdd vdd lead_b sky130_fd_sc_hd__nand2_1
-xlead_p lead lead_b vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xlead_p lead lead_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xlead_n lead lead_b vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xlead_buffer lead vss vss vdd vdd rde sky130_fd_sc_hd__clkbuf_4
 
@@ -125,8 +98,8 @@ xlead_buffer lead vss vss vdd vdd rde sky130_fd_sc_hd__clkbuf_4
 * LCL is driven from the refresh WWL itself, so it rises only after WWL has fallen.
 xrefresh_wwl wre vss vss vdd vdd refresh_wwl sky130_fd_sc_hd__buf_4
 xrefresh_lcl refresh_wwl vss vss vdd vdd refresh_lcl sky130_fd_sc_hd__inv_2
-* both lines reach 64 cells in 16 rows, about 200 um of metal each (estimate)
-crefresh_wwl refresh_wwl vss 30f
-crefresh_lcl refresh_lcl vss 30f
+* both lines reach 37 cells in 10 rows, about 125 um of metal each (estimate)
+crefresh_wwl refresh_wwl vss 19f
+crefresh_lcl refresh_lcl vss 19f
 
 .ends replica

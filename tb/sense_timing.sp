@@ -27,7 +27,9 @@ rsel vbench sel 1k
 runsel unsel 0 1k
 
 * one refresh write in the clock's high phase at 20 MHz, then a read in the next cycle
-vwre wre_source 0 pwl(0 0 1n 0 1.1n {vdd} 26n {vdd} 26.1n 0)
+* With refresh=0 the replica's X stays at its DC level, as after a long run of reads
+.param refresh=1
+vwre wre_source 0 pwl(0 0 1n 0 1.1n {vdd*refresh} 26n {vdd*refresh} 26.1n 0)
 xwre_drive wre_source 0 0 vbench vbench wre sky130_fd_sc_hd__buf_2
 vpre pre_source 0 pwl(0 0 51.5n 0 51.6n {vdd} 56.5n {vdd} 56.6n 0)
 xpre_drive pre_source 0 0 vbench vbench pre_b sky130_fd_sc_hd__buf_4
