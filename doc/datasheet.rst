@@ -82,8 +82,8 @@ released, are blocked.
 Production trim
 ---------------
 
-The sense stage fires when the replica bitline trips, and trim[2:0] sets how many of the 64 replica cells
-pull it down: codes 0 to 7 enable 64, 50, 39, 31, 24, 19, 15 and 12 cells. Adjacent codes differ in sense
+The sense stage fires when the replica bitline trips, and trim[2:0] sets how many of the 37 replica cells
+pull it down: codes 0 to 7 enable 37, 30, 24, 19, 15, 12, 9 and 7 cells. Adjacent codes differ in sense
 delay by 1.2 to 1.35 times. You trim each die once, at test, with the trim search logic or an equivalent
 tester program:
 
@@ -94,8 +94,10 @@ tester program:
    slowest read state.
 3. The first code at which every read returns what was written is the first passing code. Keep that
    code plus one.
-4. If the first passing code is 7, or no code passes, the search keeps 7 and raises trim_fail. Reject
-   that die.
+4. If the first passing code is 7, or no code passes, the search keeps 7 and raises trim_fail. If code 0
+   passes, the search keeps code 1 and raises trim_fail too, because the fastest code must fail on every
+   good die and a pass there means that the replica does not track the cells. Reject a die that raises
+   trim_fail.
 
 Program the kept code on the trim pins of the die in the application. The trim search logic
 (rtl/trim_search.sv) carries out steps 2 to 4 and takes 66 cycles per code tried.

@@ -144,3 +144,61 @@ was checked against the design as built. Each held for the plan as written.
        right after its write (rtl/trim_search.sv, and the datasheet's tester program).
      - trim_logic row trim_bench: the bench counts a failure for any read of the march that is not in
        the cycle right after a write of the same word and value
+
+Review of the revision after the first build
+--------------------------------------------
+
+The first build was measured in a sign-off run on schematic netlists, and the plan was revised: a model
+per corner from block runs in place of the whole-macro characterisation of each die, one whole-macro run
+per die, the sense ratio judged at both ends, and the replica's charge per read as the supply current
+lever. One more reading of the revised plan against the specification and the first build's figures,
+with cases worked by hand, raised five cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR12
+     - The first build's code 0 still read the slowest word right at ss and fs, and a model that passes
+       at code 0 kept code 1 with no flag.
+     - Blocks fastest_code_fails
+     - The code table moves at least one step faster, with fewer replica cells and less load, so that
+       code 0 fires before the median cell of a die has developed. A first pass at code 0 keeps code 1
+       and raises trim_fail.
+     - macro row fastest_code_fails at every corner, two words of 1s read at code 0 on every die;
+       trim_logic case die_pass0
+   * - DR13
+     - SAE clocks the output flops and also returns the precharge, so the sense node could fall inside
+       the flop's capture window. The first build's waveforms showed the sense node high for 665 ps to
+       1.2 ns after SAE, so there is no race. Capture was right only with a 1 fC charge tolerance, which
+       costs CPU on every cycle.
+     - Minor (CPU)
+     - The circuit stays. Every die prints its smallest capture lead and hold window.
+     - macro figures capture_lead_ns and hold_window_ns on every die
+   * - DR14
+     - After retention exit the vdda ramp leaves every stored 1 at the freshly written level, while the
+       replica on vdd has sat at its DC level and fires 0.81 to 0.91 times as late as after a refresh.
+       Reads before any write then come too early for the slowest cell.
+     - Risks sense_ratio in the product's main use
+     - The control pulses the replica's refresh (rfe) in the blocked cycle after ret is released, as
+       in every write.
+     - round_trip row retention_round_trip at ss and fs, which reads every word before any write
+   * - DR15
+     - The CPU budget did not add up: 90 cycles at 12.6 to 15.8 s and 256 read paths gave 22 to 28
+       CPU-minutes a die, and eight 2.9 GB runs fill a 24 GB machine.
+     - Minor, CI's cut-off holds
+     - At most 75 whole-macro cycles a die, budgeted at 20 CPU-minutes, with the read paths in batches
+       of 64 and whole-macro runs in memory slots.
+     - cycles and cpu_s printed by every die, and the CI run's own time
+   * - DR16
+     - Stopping the replica bitline near its trip cannot bring its charge to 1.5 pC a read, because SAE
+       closes the group word lines a fixed delay and a gate after the trip.
+     - Minor, the supply row passes near 60 uA
+     - The replica's load and cell count come down together, and the code steps are rechecked at sf
+       and ff.
+     - supply_current at tt, code_step_min and code_step_max at every corner

@@ -183,10 +183,10 @@ def characterise(setting):
 
 
 def kept_code(folder=None):
-    """The corner's trim code from its block runs and the trim search on the model: (code, trim_fail)."""
+    """The corner's trim code from its block runs and the trim search on the model: (code, trim_fail, CPU seconds)."""
     from newel import model
 
     setting = Setting.from_environment(folder)
     characterise(setting)
     found = model.search(setting.folder / "model.txt", setting.folder / "trim")
-    return found["code"], found["fail"]
+    return found["code"], found["fail"], setting.cpu_seconds

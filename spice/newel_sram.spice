@@ -12,7 +12,7 @@
 + trim0 trim1 trim2 ret vdd vdda vss
 
 * control and row decoder
-xcontrol clk ce we ret addr0 addr1 addr2 addr3 sae ra0 ra1 ra2 ra3 rder wre pre_b park vdd vss control
+xcontrol clk ce we ret addr0 addr1 addr2 addr3 sae ra0 ra1 ra2 ra3 rder wre pre_b park rfe vdd vss control
 xdecoder ra0 ra1 ra2 ra3
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
 + sel12 sel13 sel14 sel15
@@ -47,7 +47,9 @@ xarray clk pre_b park sae
 + rwl8 wwl8 lcl8 rwl9 wwl9 lcl9 rwl10 wwl10 lcl10 rwl11 wwl11 lcl11
 + rwl12 wwl12 lcl12 rwl13 wwl13 lcl13 rwl14 wwl14 lcl14 rwl15 wwl15 lcl15
 + vdd vdda vss array
-xreplica rder wre trim0 trim1 trim2 pre_b park sae rde vdd vss replica
+* The replica is refreshed by rfe, which pulses in every write and in the blocked cycle after retention,
+* because vdda's return lifts every stored 1 to the freshly written level.
+xreplica rder rfe trim0 trim1 trim2 pre_b park sae rde vdd vss replica
 
 * control wire estimates, 75 um across the columns or 50 um along the rows at 0.16 fF/um
 cclk clk vss 12f
@@ -56,4 +58,5 @@ cpark park vss 12f
 csae sae vss 12f
 crde rde vss 8f
 cwre wre vss 8f
+crfe rfe vss 8f
 .ends newel_sram

@@ -4,8 +4,9 @@
 .include ../spice/replica.spice
 
 .param vdd=1.8
-* Gear for the flops, as in the macro bench
-.options klu method=gear chgtol=1e-15 trtol=15
+* Gear and 1 fC for the flops, as in the macro bench. A truncation error factor of 15 let the control's
+* SAE latch flip between two far-apart time points at ss, which ended a read with no SAE.
+.options klu method=gear chgtol=1e-15 trtol=7
 
 * supplies, bench drivers on their own
 vdd vdd 0 pwl(0 0 10n {vdd})

@@ -21,6 +21,7 @@ C {devices/opin.sym} -800 520 0 0 {name=p14 lab=rder}
 C {devices/opin.sym} -800 560 0 0 {name=p15 lab=wre}
 C {devices/opin.sym} -800 600 0 0 {name=p16 lab=pre_b}
 C {devices/opin.sym} -800 640 0 0 {name=p17 lab=park}
+C {devices/opin.sym} -800 760 0 0 {name=p20 lab=rfe}
 C {devices/iopin.sym} -800 680 0 0 {name=p18 lab=vdd}
 C {devices/iopin.sym} -800 720 0 0 {name=p19 lab=vss}
 T {Input flops, minimum size, each drives at most three gates} 0 -100 0 0 0.2 0.2 {}
@@ -161,3 +162,16 @@ C {sky130_stdcells/buf_4.sym} 2000 700 0 0 {name=x30 VGND=vss VNB=vss VPB=vdd VP
 C {devices/lab_pin.sym} 1960 700 0 1 {name=l112 lab=park_unbuffered}
 C {devices/lab_pin.sym} 2040 700 0 1 {name=l113 lab=park}
 T {nor3_1 minimum, park is not timing critical, and buf_4 drives 17 park nfets and 16 write driver inputs} 1700 780 0 0 0.2 0.2 {}
+T {Replica refresh in every write and in the blocked cycle after ret falls (ret_r low, ret_d high)} 2300 -120 0 0 0.2 0.2 {}
+T {The vdda ramp on exit leaves stored 1s at the freshly written level while the replica sat at its DC level,} 2300 -100 0 0 0.2 0.2 {}
+T {so the replica is refreshed before the first read. No data word line is written in that cycle.} 2300 -80 0 0 0.2 0.2 {}
+C {sky130_stdcells/a21o_1.sym} 2300 0 0 0 {name=x31 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2220 -40 0 1 {name=l114 lab=ret_rb}
+C {devices/lab_pin.sym} 2220 0 0 1 {name=l115 lab=ret_d}
+C {devices/lab_pin.sym} 2220 40 0 1 {name=l116 lab=write_enable}
+C {devices/lab_pin.sym} 2380 0 0 1 {name=l117 lab=refresh_enable}
+C {sky130_stdcells/and2_4.sym} 2300 150 0 0 {name=x32 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2240 130 0 1 {name=l118 lab=clk_d}
+C {devices/lab_pin.sym} 2240 170 0 1 {name=l119 lab=refresh_enable}
+C {devices/lab_pin.sym} 2360 150 0 1 {name=l120 lab=rfe}
+T {and2_4 as for wre, so the refresh pulse has the write pulse's timing} 2300 230 0 0 0.2 0.2 {}
