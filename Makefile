@@ -50,8 +50,9 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-# README results and datasheet plots from the last whole sign-off run
-datasheet:
+# README results and datasheet plots from the last whole sign-off run, made first if there is none
+datasheet: netlists
+	@test -f build/signoff/newel_sram/report.json || $(MAKE) corners
 	python3 -m newel.datasheet --run build/signoff/newel_sram
 
 # These need the drawn column, which is listed in signoff/pending

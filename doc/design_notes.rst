@@ -59,9 +59,10 @@ The replica fires 9 % early once its X has reached its long-term level.
    205.6 and 187.6 ps at code 0, 407.6 and 371.5 ps at code 3 and 971.0 and 885.6 ps at code 7: 0.91 times
    in each case. Since every write refreshes the replica, no data cell is younger than the replica's last
    refresh, and its X has risen at least as far, so a cell written just before a read meets a freshly
-   refreshed replica. What is left open is a long stretch of reads with no write, where the replica and
-   the slowest cell both reach their DC level: no run yet sets both there and compares them. Listed in
-   signoff/pending as replica_long_term.
+   refreshed replica. After a long stretch of reads with no write, the replica and the cells both reach their
+   DC level. The macro bench runs the replica at the kept code with the refresh held off, and the 256
+   read paths with no write (every X at its DC operating point), and the row replica_long_term holds the
+   ratio of the two to 1.2 to 2.0 at every corner.
 
 The trim kept a code one step too slow at fs.
    In the sign-off run with the 1 fC charge tolerance, both fs dies kept code 5 and read at a sense ratio
@@ -69,9 +70,39 @@ The trim kept a code one step too slow at fs.
    with no write between, while the pattern and the tester's march read each word in the cycle after its
    write. After a write the replica fires later: at the kept code, the pattern's earliest sense fire was
    1.24 times the first phase's at fs, 1.17 to 1.18 at ss and 1.13 at tt at 1.5 V, and within 1.5 % at
-   ff, sf and tt. The model therefore took code 3 at fs as failing, and kept 5 where 4 would have served. No fix is built yet: each code
-   read of the first phase is to follow a write of its word, which takes a die from 139 to 146 cycles.
-   Listed in signoff/pending under sense_ratio.
+   ff, sf and tt. The model therefore took code 3 at fs as failing, and kept 5 where 4 would have served. The model now takes its sense
+   delays from the sense timing deck at the die's corner, where every code is read in the cycle after a
+   refresh write, as the march reads.
+
+Code 0 still read the slowest word right at ss and fs.
+   With 64 cells at code 0 on 1.63 pF, code 0 fired at 1.10 and 1.02 times a nominal cell's development at
+   ss and fs, so it could never fail there. The table now runs 37, 30, 24, 19, 15, 12, 9 and 7 cells with
+   four precharge cells. The 12 to 9 step (codes 5 to 6) is the smallest whole-cell step there, 1.333 raw,
+   so the largest step sits close to its limit.
+
+The first plate for the new table left the trim no code to spare at ff.
+   On an 18.6 x 18.6 um plate (0.70 pF), code 0 fired at 0.76 times a nominal cell's development at ss,
+   which met the aim for code 0, but the nominal dies of a corner check kept codes 5 (ss), 6 (fs and sf)
+   and 7 (ff), because the slowest of the 256 read paths sits 1.19 (ff) to 1.78 (fs) times beyond the
+   median. The plate is now 20.8 x 20.8 um. In the sense timing bench (schematic) code 0 then fires at 0.83
+   (fs) to 0.88 (ss) times the median read path's development of the corner check, and the steps lie
+   between 1.224 (fs) and 1.329 (sf). Worked by hand with the corner check's slowest read paths and capture
+   leads, the new delays keep codes 4 (ss), 5 (tt, fs and sf) and 6 (ff).
+
+Scaling the load alone over-corrected the word line lead.
+   The 44 to 8 table on a 19 x 19 um plate with the old lead made code 0 about twice as fast at tt, and the
+   lead then over-compensated the replica's fixed delays: the first steps reached 1.42 at ff and code 7 fell
+   to 2.06 times a cell's development there. The lead's inverter copy now has a standard pfet of 1.5/0.15
+   in place of the low-threshold 1.5/0.35, which takes about 17 ps off the lead at every corner. A standard
+   pfet of length 0.35 lengthened the lead by 50 to 65 ps (early steps to 1.63 at tt and 2.49 at ff), a
+   3 x 3 um MIM ramp on the lead's inner node made codes 0 and 1 fire before the data word line, and a
+   buf_4 as the lead's last stage squeezed the ss step to 1.217.
+
+The replica drew 41 uA of the supply current.
+   In a deck with the replica on its own supply, one refresh write and one read at code 4 took 4.26 pC per
+   100 ns with the old table, and 2.35 pC with the new one on its 20.8 um plate (23.5 uA at 20 MHz with
+   reads and writes alternating, tt, schematic). The precharge restores the plate to 95 % of vdd in 4.3 ns
+   at ss after a code 7 read.
 
 Benches
 -------
@@ -82,6 +113,23 @@ The sense timing bench took 60 s per code with a 5 ps step.
 ngspice hides a loop's vectors after each analysis.
    The write margin search keeps its values in control-language variables, and measures that print
    stray figures were replaced by vecmax and mean over a time window.
+
+The capture deck first measured a lead of 257 ps.
+   The capture lead is the smallest lead of SAE over the sense node's rise at which the output flop still
+   takes a 1. In the first version of the deck the precharge returned 0.4 ns before SAE, so it fought the
+   cell during the read and slowed its development from 276 to 390 ps. The precharge now returns a gate
+   after SAE, as in the control, and the lead is 29 ps at tt.
+
+Block runs inherited the deck's own supply.
+   The block decks carry a .param vdd line for use on their own, and the block runs put the corner's header
+   ahead of them, so the deck's 1.8 V overrode the corner's supply (a first run at tt and 1.5 V gave the same
+   development as at 1.8 V). The block runs now drop every parameter that the corner's header sets.
+
+The control's SAE latch flipped in the periphery deck at ss.
+   With a truncation error factor of 15, the latch that ends the read pulse at SAE changed state between
+   two far-apart time points while SAE and the delayed clock sat at 0 V, so the read of 0s ended 3.7 ns
+   after the edge with no SAE. The same run passes with a factor of 7 (SAE to dout 536 ps), which the
+   periphery deck now uses. The same failure in a die run shows as a read with no SAE, which stops the bench.
 
 Macro
 -----
@@ -140,3 +188,58 @@ The replica bitline ran on far past its trip.
    write for its refresh), the array's periphery 20.2 uA, the control 7.2 uA, the word line drivers
    1.2 uA, vdda 0.6 uA and the decoder 0.2 uA. The replica's load, three to five times the plan's 300 to
    500 fF, and its refresh lines are the levers left. Listed in signoff/pending.
+
+Crossings
+---------
+
+Each block's shortest bench was run once, outside CI, at six crossings of the specification's ranges, with
+the configuration tb/crossings.toml (`signoff sim tb/crossings.toml BENCH --corner NAME`, schematic
+netlists, the circuits of commit 445768f, except that the periphery deck then used a truncation error
+factor of 15). The first four are slow and cold, fast and hot at low supply, and the passives against the
+transistors. E and F put the replica's MIM load against the cells, which have no MIM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Hold / read / write SNM (mV)
+     - Code steps
+     - Leakage (uA)
+     - First pass, kept code
+   * - A: ss, 1.62 V, 0 C, res and cap low
+     - 269 / 235 / 285
+     - 1.237 to 1.323
+     - 0.0013
+     - 5, 6
+   * - B: ff, 1.62 V, 70 C, res and cap low
+     - 385 / 274 / 413
+     - 1.269 to 1.323
+     - 0.0043
+     - 6, 7
+   * - C: ff, 1.62 V, 70 C, res and cap high
+     - as B
+     - 1.252 to 1.320
+     - 0.0043
+     - 5, 6
+   * - D: ss, 1.98 V, 70 C, res and cap high
+     - 438 / 429 / 596
+     - 1.239 to 1.322
+     - 0.0019
+     - 4, 5
+   * - E: ff, 1.98 V, 70 C, res and cap high
+     - 435 / 350 / 731
+     - 1.240 to 1.324
+     - 0.0048
+     - 5, 6
+   * - F: fs, 1.62 V, 0 C, res and cap low
+     - 199 / 254 / 196
+     - 1.246 to 1.322
+     - 0.0010
+     - 6, 7
+
+The margins are the minimum over 12 mismatch samples at 0 and 70 C (1.62 V, vret 1.14 V), and for D and
+E at their own 1.98 V, vret 1.26 V and 70 C. No block stopped working and no row was missed. Every trim
+search kept a code with trim_fail low and failed code 0. Three cases are close to the edge of the trim range.
+At B and F the search keeps code 7, so a die slower than the model there would raise trim_fail, and at D
+the first passing code has 20 ps to spare over the slowest read path and the capture lead. These are
+recorded here, and no row was added for them.

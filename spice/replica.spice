@@ -62,15 +62,15 @@ xcell35 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell36 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
 
 * bitline load
-* One 18.6 x 18.6 um plate (0.70 pF) puts code 0 at 0.76 of a typical cell's bitline development at ss
-* and code 7 at 2.27 times it at ff. The bitline runs on well past its trip in every read, so the charge of a
-* read follows this plate.
-xload1 rbl vss sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6 MF=1 m=1
+* One 20.8 x 20.8 um plate (about 0.87 pF) puts code 0 at 0.83 (fs) to 0.88 (ss) of the median read path's
+* development and lets the trim keep codes 4 to 6 at the five corners, with a code to spare above. The
+* bitline runs on past its trip in every read, so the charge of a read follows this plate.
+xload1 rbl vss sky130_fd_pr__cap_mim_m3_1 W=20.8 L=20.8 MF=1 m=1
 * bitline wire, about 30 um of metal (estimate)
 crbl rbl vss 5f
 
 * precharge and park
-* Four precharge cells restore the bitline to 95 % of vdd in 3.6 ns at ss after a code 7 read.
+* Four precharge cells restore the bitline to 95 % of vdd in 4.3 ns at ss after a code 7 read.
 xpre0 pre_b park rbl vdd vss precharge
 xpre1 pre_b park rbl vdd vss precharge
 xpre2 pre_b park rbl vdd vss precharge
