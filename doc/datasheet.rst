@@ -77,7 +77,13 @@ To enter retention, set ret to 1 and then lower vdda to 1.14 to 1.26 V. To leave
 wait for the wake-up time, and set ret to 0. Keep ce low in the cycle on each side of every change of
 ret, because ret is registered with ce and a change next to a read can disturb a cell. The clock may keep
 running in retention. The access in the cycle in which ret is sampled high, and the first one after it is
-released, are blocked.
+released, are blocked. In that blocked cycle after release the macro refreshes its replica column, because
+the return of vdda leaves every stored 1 in its slowest read state, so you can read straight after it.
+
+The wake-up time follows vdda. In the retention round trip at ss (1.62 V, 0 C, vret 1.14 V, schematic,
+a hand run of the round_trip bench), vdda was ramped back over 500 ns, and every cell's high storage node
+was within 5 % of vdd 416 ns after the ramp started. The bench releases ret 575 ns after the ramp starts,
+and every word then read back right before any write.
 
 Production trim
 ---------------

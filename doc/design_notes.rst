@@ -166,17 +166,24 @@ A whole-macro run took 7 minutes to start when ngspice ran without signoff's sta
    expansion took 410 s and 3.8 GB, and with it 16 s and 2.9 GB (profile runs). The bench runs ngspice in the
    environment that signoff gives it, which names that file.
 
+Resolving SAE's edges alone did not save CPU time.
+   The die run keeps its 1 fC charge tolerance. On the tt sample 1 die deck (73 cycles, schematic, run by
+   hand), the default 10 fC took 459 CPU seconds where 1 fC took 871, but the output flops again read one
+   bit of word 3 wrong (4555 for 5555). Forcing time points every 25 ps around each read's predicted SAE
+   rise and fall, with 10 fC, read every word right but took 837 seconds, no saving over 1 fC.
+
 Eight dies side by side do not fit in the machine's memory.
    A run holds 2.9 GB, and signoff starts up to one run per core. The bench takes one of a fixed number of
    memory slots (3.2 GB each, with 3 GB left for the rest) for each ngspice run, and waits for a free one.
 
-A die takes more than its budget of CPU time.
-   In the sign-off run in CI of the 1 fC bench (schematic, six runs side by side), a die's 139 cycles took
-   12.6 to 15.8 CPU-seconds each, 30 to 36 CPU-minutes a die where the plan budgets 10, and the whole CI run
-   took about 75 minutes where the aim is 30. The time goes into device evaluation, and the kit's model
-   cards leave no cheaper device; the 1 fC charge tolerance that the output flops need costs about a sixth
-   of it (rerun of the tt sample 1 first phase: 978 against 840 CPU-seconds). Listed in signoff/pending as
-   macro_cpu.
+A die took more than its budget of CPU time.
+   In the first build's sign-off run in CI (schematic, six runs side by side), a die's 139 cycles took
+   12.6 to 15.8 CPU-seconds each, 30 to 36 CPU-minutes a die, and the whole CI run about 75 minutes. The
+   first 72 cycles characterised the die on the whole macro. The model now takes its figures from block
+   runs at the die's corner, and the die is one whole-macro run of 73 cycles. In a corner check of four
+   nominal dies side by side (ss, fs, sf at 1.62 V and ff at 1.98 V, schematic, 18.6 um replica plate),
+   the block runs took 186 to 202 CPU-seconds and the die run 674 to 725 (9.2 to 9.9 s a cycle), 14.3 to
+   15.5 CPU-minutes a die. CI_FIGURES
 
 The replica bitline ran on far past its trip.
    The group word lines stayed on until the control's done latch ended the read, so at code 3 the replica
@@ -194,9 +201,10 @@ Crossings
 
 Each block's shortest bench was run once, outside CI, at six crossings of the specification's ranges, with
 the configuration tb/crossings.toml (`signoff sim tb/crossings.toml BENCH --corner NAME`, schematic
-netlists, the circuits of commit 445768f, except that the periphery deck then used a truncation error
-factor of 15). The first four are slow and cold, fast and hot at low supply, and the passives against the
-transistors. E and F put the replica's MIM load against the cells, which have no MIM.
+netlists). The first four are slow and cold, fast and hot at low supply, and the passives against the
+transistors. E and F put the replica's MIM load against the cells, which have no MIM. The cell margins and
+the leakage are from the circuits of commit 445768f, and the code steps and trim searches from commit
+095bf15, with the replica's final 20.8 um plate.
 
 .. list-table::
    :header-rows: 1
@@ -208,38 +216,36 @@ transistors. E and F put the replica's MIM load against the cells, which have no
      - First pass, kept code
    * - A: ss, 1.62 V, 0 C, res and cap low
      - 269 / 235 / 285
-     - 1.237 to 1.323
+     - 1.242 to 1.323
      - 0.0013
-     - 5, 6
+     - 4, 5
    * - B: ff, 1.62 V, 70 C, res and cap low
      - 385 / 274 / 413
-     - 1.269 to 1.323
+     - 1.254 to 1.317
      - 0.0043
-     - 6, 7
+     - 5, 6
    * - C: ff, 1.62 V, 70 C, res and cap high
      - as B
-     - 1.252 to 1.320
+     - 1.246 to 1.321
      - 0.0043
-     - 5, 6
+     - 4, 5
    * - D: ss, 1.98 V, 70 C, res and cap high
      - 438 / 429 / 596
-     - 1.239 to 1.322
+     - 1.238 to 1.313
      - 0.0019
-     - 4, 5
+     - 3, 4
    * - E: ff, 1.98 V, 70 C, res and cap high
      - 435 / 350 / 731
-     - 1.240 to 1.324
+     - 1.245 to 1.318
      - 0.0048
-     - 5, 6
+     - 4, 5
    * - F: fs, 1.62 V, 0 C, res and cap low
      - 199 / 254 / 196
-     - 1.246 to 1.322
+     - 1.232 to 1.321
      - 0.0010
-     - 6, 7
+     - 5, 6
 
 The margins are the minimum over 12 mismatch samples at 0 and 70 C (1.62 V, vret 1.14 V), and for D and
 E at their own 1.98 V, vret 1.26 V and 70 C. No block stopped working and no row was missed. Every trim
-search kept a code with trim_fail low and failed code 0. Three cases are close to the edge of the trim range.
-At B and F the search keeps code 7, so a die slower than the model there would raise trim_fail, and at D
-the first passing code has 20 ps to spare over the slowest read path and the capture lead. These are
-recorded here, and no row was added for them.
+search kept a code with trim_fail low, failed code 0 and left a code to spare above the kept one. With the
+first 18.6 um plate, B and F had kept code 7, with no code to spare, which led to the larger plate.

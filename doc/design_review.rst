@@ -178,7 +178,9 @@ with cases worked by hand, raised five cases.
        1.2 ns after SAE, so there is no race. Capture was right only with a 1 fC charge tolerance, which
        costs CPU on every cycle.
      - Minor (CPU)
-     - The circuit stays. Every die prints its smallest capture lead and hold window.
+     - The circuit stays. Every die prints its smallest capture lead and hold window. Forcing time
+       points around SAE's edges in place of the 1 fC tolerance was tried and saved no CPU time (design
+       notes, Macro), so the die run keeps 1 fC.
      - macro figures capture_lead_ns and hold_window_ns on every die
    * - DR14
      - After retention exit the vdda ramp leaves every stored 1 at the freshly written level, while the

@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 START = "<!-- results: written by newel/datasheet.py from a signoff run; edit the script, not the table -->"
 END = "<!-- end of results -->"
 SOURCES = {"macro": "transistors (schematic), model for trim", "trim_logic": "model", "trim_flow": "routed netlist",
-           "cell_margins": "transistors (schematic)", "sense_timing": "transistors (schematic)", "retention": "transistors (schematic)"}
+           "cell_margins": "transistors (schematic)", "sense_timing": "transistors (schematic)", "retention": "transistors (schematic)",
+           "round_trip": "transistors (schematic), model for trim"}
 
 
 def load_rows(run):
