@@ -90,13 +90,13 @@ The first plate for the new table left the trim no code to spare at ff.
    leads, the new delays keep codes 4 (ss), 5 (tt, fs and sf) and 6 (ff).
 
 Scaling the load alone over-corrected the word line lead.
-   The 44 to 8 table on a 19 x 19 um plate with the old lead made code 0 about twice as fast at tt, and the
-   lead then over-compensated the replica's fixed delays: the first steps reached 1.42 at ff and code 7 fell
-   to 2.06 times a cell's development there. The lead's inverter copy now has a standard pfet of 1.5/0.15
-   in place of the low-threshold 1.5/0.35, which takes about 17 ps off the lead at every corner. A standard
-   pfet of length 0.35 lengthened the lead by 50 to 65 ps (early steps to 1.63 at tt and 2.49 at ff), a
-   3 x 3 um MIM ramp on the lead's inner node made codes 0 and 1 fire before the data word line, and a
-   buf_4 as the lead's last stage squeezed the ss step to 1.217.
+   The 44 to 8 table on a 19 x 19 um plate with the old word line lead made code 0 about twice as fast at
+   tt, and the word line lead then over-compensated the replica's fixed delays: the first steps reached
+   1.42 at ff and code 7 fell to 2.06 times a cell's development there. The word line lead's inverter copy
+   now has a standard pfet of 1.5/0.15 in place of the low-threshold 1.5/0.35, which shortens the word
+   line lead by about 17 ps at every corner. A standard pfet of length 0.35 lengthened it by 50 to 65 ps
+   (early steps to 1.63 at tt and 2.49 at ff), a 3 x 3 um MIM ramp on its inner node made codes 0 and 1
+   fire before the data word line, and a buf_4 as its last stage squeezed the ss step to 1.217.
 
 The replica drew 41 uA of the supply current.
    In a deck with the replica on its own supply, one refresh write and one read at code 4 took 4.26 pC per
@@ -118,7 +118,7 @@ The capture deck first measured a lead of 257 ps.
    The capture lead is the smallest lead of SAE over the sense node's rise at which the output flop still
    takes a 1. In the first version of the deck the precharge returned 0.4 ns before SAE, so it fought the
    cell during the read and slowed its development from 276 to 390 ps. The precharge now returns a gate
-   after SAE, as in the control, and the lead is 29 ps at tt.
+   after SAE, as in the control, and the capture lead is 29 ps at tt.
 
 Block runs inherited the deck's own supply.
    The block decks carry a .param vdd line for use on their own, and the block runs put the corner's header

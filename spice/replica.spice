@@ -88,7 +88,7 @@ xsae trip vss vss vdd vdd sae sky130_fd_sc_hd__buf_4
 * group lines by that lag plus the SAE buffer delay, or the code steps fall below 1.2. The word line lead copies
 * the NAND stage of a group gate, the trip inverter and a buffer (clkbuf_4, which centres the steps at ff and sf).
 * Its pull-up is a minimum-length standard pfet in place of the trip inverter's low-threshold one. That takes
-* about 17 ps off the lead at every corner, which keeps the first code step below 1.33 at ff.
+* about 17 ps off the word line lead at every corner, which keeps the first code step below 1.33 at ff.
 xlead_gate rder_open vdd vss vss vdd vdd lead_b sky130_fd_sc_hd__nand2_1
 xlead_p lead lead_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xlead_n lead lead_b vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
