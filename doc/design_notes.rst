@@ -125,11 +125,13 @@ Block runs inherited the deck's own supply.
    ahead of them, so the deck's 1.8 V overrode the corner's supply (a first run at tt and 1.5 V gave the same
    development as at 1.8 V). The block runs now drop every parameter that the corner's header sets.
 
-The control's SAE latch flipped in the periphery deck at ss.
+The control's SAE latch flipped in the periphery deck at ss and fs.
    With a truncation error factor of 15, the latch that ends the read pulse at SAE changed state between
-   two far-apart time points while SAE and the delayed clock sat at 0 V, so the read of 0s ended 3.7 ns
-   after the edge with no SAE. The same run passes with a factor of 7 (SAE to dout 536 ps), which the
-   periphery deck now uses. The same failure in a die run shows as a read with no SAE, which stops the bench.
+   two far-apart time points at ss while SAE and the delayed clock sat at 0 V, so the read of 0s ended
+   3.7 ns after the edge with no SAE. A factor of 7 passed at ss, but in the CI run of commit d63c726 the
+   same failure stopped both fs dies and both fs round trips. The periphery deck now uses a factor of 1,
+   with which hand runs at all five corners passed (77 to 88 CPU seconds each, against 34 at tt with 15).
+   The same failure in a die run shows as a read with no SAE, which stops the bench.
 
 Macro
 -----
@@ -159,6 +161,23 @@ Output flops fell back to the old bit after a correct read, or missed SAE's rise
    wrong at codes 4 and 3) read every bit that its codes allow with 1 fC (978 CPU seconds), with a
    truncation error factor of 7 at 3 fC (1000 s), and with 3 fC and forced time points every 30 ps over
    SAE's fall (1105 s), against 840 s for 3 fC alone. The bench uses gear, factor 15, 1 fC.
+
+A flop fell back to its old bit at SAE's fall with a truncation error factor of 15.
+   In the CI run of commit d63c726, tt sample 1 read word 12 as 5557 for 5555 at its kept code. Its
+   waveform showed dout1 falling to 0 V at SAE's rise and going back to 1.8 V at SAE's fall, which took
+   three time points 70 to 170 ps apart, while the flop's data input sat at 0 V throughout. Reruns of that
+   die's deck by hand read every word right with a factor of 10 (928 CPU seconds) and 7 (1019), against
+   850 with 15, so the die run now uses 10. A run with bypass off took longer than either and was stopped.
+
+The model's read paths develop more slowly than the die's cells.
+   Against the dies of the CI run of commit d63c726, the median of the 256 block read paths was 7 to 12 %
+   above the median of the die's own 256 cells at ff, tt and ss, and a reread of the ff sample 1 deck with
+   a truncation error factor of 7 gave the same cells and fires, so the gap is in the deck, not the step.
+   Standing the 15 idle cells' read devices in as one wide device in place of an estimated 5 fF closed
+   less than a third of it (tt median 286 to 280 ps against the die's 256). A column on its own, with
+   its 16 cells, write driver and sense stage, developed in 270 ps at tt. The die also fires up to 8 %
+   later than the sense timing deck at its kept code. Both push the sense ratio up, and at ff sample 1
+   they left 2.038 (listed in signoff/pending).
 
 A whole-macro run took 7 minutes to start when ngspice ran without signoff's start-up file.
    The kit's models sit inside a subcircuit per device, so every one of the macro's 4,200 devices gets

@@ -9,6 +9,8 @@ COLUMNS = 16
 PATHS = ROWS * COLUMNS
 SENSE_P = "L=0.35 W=1.5"
 SENSE_N = "L=1 W=0.42"
+# 15 idle read devices of 0.42/0.15, each with its own drain and source
+IDLE = "L=0.15 W=6.3 nf=1 ad=1.827 as=1.827 pd=21.3 ps=21.3 nrd=0.046 nrs=0.046 sa=0 sb=0 sd=0 mult=1 m=1"
 JUNCTIONS = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' "
              "ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1")
 
@@ -47,15 +49,18 @@ def deck_text():
 
     # paths
     lines += ["* paths: cell, read bitline, precharge and the sense stage's skewed inverter",
-              "* Each bitline carries 10 fF of wire and about 5 fF of junction of 15 idle read devices, and",
-              "* each sense node the flop's data input, about 2 fF (estimates)."]
+              "* The 15 idle cells of a column load each bitline through their read devices, which stand here",
+              "* as one device 15 read devices wide with their junctions, gate off and source on a stored 0.",
+              "* Each bitline also carries 10 fF of wire, and each sense node the flop's data input, about",
+              "* 2 fF (estimates)."]
     for path in range(PATHS):
         row = path // COLUMNS
         lines += [f"xcell{path} wbl{row} rbl{path} wwl{row} rwl{row} lcl{row} vdda 0 bitcell",
                   f"xpre{path} pre_b{row} park rbl{path} vdd 0 precharge",
                   f"xsp{path} sense{path} rbl{path} vdd vdd sky130_fd_pr__pfet_01v8_lvt {SENSE_P} nf=1 {JUNCTIONS}",
                   f"xsn{path} sense{path} rbl{path} 0 0 sky130_fd_pr__nfet_01v8 {SENSE_N} nf=1 {JUNCTIONS}",
-                  f"crbl{path} rbl{path} 0 15f",
+                  f"xidle{path} rbl{path} 0 vdda 0 sky130_fd_pr__nfet_01v8 {IDLE}",
+                  f"crbl{path} rbl{path} 0 10f",
                   f"csense{path} sense{path} 0 2f"]
     lines.append("")
 

@@ -5,8 +5,8 @@
 
 .param vdd=1.8
 * Gear and 1 fC for the flops, as in the macro bench. A truncation error factor of 15 let the control's
-* SAE latch flip between two far-apart time points at ss, which ended a read with no SAE.
-.options klu method=gear chgtol=1e-15 trtol=7
+* SAE latch flip between two far-apart time points at ss, and 7 at fs, which ended a read with no SAE.
+.options klu method=gear chgtol=1e-15 trtol=1
 
 * supplies, bench drivers on their own
 vdd vdd 0 pwl(0 0 10n {vdd})
