@@ -170,7 +170,7 @@ with cases worked by hand, raised five cases.
      - The code table moves at least one step faster, with fewer replica cells and less load, so that
        code 0 fires before the median cell of a die has developed. A first pass at code 0 keeps code 1
        and raises trim_fail.
-     - macro row fastest_code_fails at every corner, two words of 1s read at code 0 on every die;
+     - macro row fastest_code_fails at every corner, a word of 1s read at code 0 on every die;
        trim_logic case die_pass0
    * - DR13
      - SAE clocks the output flops and also returns the precharge, so the sense node could fall inside

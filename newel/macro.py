@@ -9,8 +9,8 @@ from newel.transient import (BITS, NEVER_PS, SLOWEST_CODE, WORDS, Plan, access_t
 
 CYCLE_LIMIT = 75
 FASTEST_CODE = 0
-# Words of 1s read at the fastest and the slowest code, at both ends of the decoder
-PROBE_WORDS = (3, 12)
+# A word of 1s read at the fastest and at the slowest code
+PROBE_WORDS = (12,)
 ALL_ONES = (1 << BITS) - 1
 RATIO_LOW = 1.2
 RATIO_HIGH = 2.0

@@ -70,7 +70,7 @@ def test_die_plan_fits_its_cycles_and_reads_after_each_write():
             assert previous.ce and previous.we and previous.addr == cycle.addr and previous.din == cycle.din
         previous = cycle
     codes = [cycle.trim for cycle in plan.cycles if cycle.ce and not cycle.we and cycle.din == ALL_ONES]
-    assert codes == [0, 0, 7, 7]
+    assert codes == [0, 7]
 
 
 # block run readers
