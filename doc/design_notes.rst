@@ -199,10 +199,12 @@ A die took more than its budget of CPU time.
    In the first build's sign-off run in CI (schematic, six runs side by side), a die's 139 cycles took
    12.6 to 15.8 CPU-seconds each, 30 to 36 CPU-minutes a die, and the whole CI run about 75 minutes. The
    first 72 cycles characterised the die on the whole macro. The model now takes its figures from block
-   runs at the die's corner, and the die is one whole-macro run of 73 cycles (69 since, with one word of 1s at each of codes 0 and 7). In a corner check of four
-   nominal dies side by side (ss, fs, sf at 1.62 V and ff at 1.98 V, schematic, 18.6 um replica plate),
-   the block runs took 186 to 202 CPU-seconds and the die run 674 to 725 (9.2 to 9.9 s a cycle), 14.3 to
-   15.5 CPU-minutes a die. CI_FIGURES
+   runs at the die's corner, and the die is one whole-macro run of 69 cycles. In the CI run of commit
+   796669f (schematic, six whole-macro runs side by side), the block runs took 241 to 289 CPU-seconds, the
+   die run 851 to 1066 (12.3 to 15.4 s a cycle, with the truncation error factor of 10 that the output
+   flops need), 18.6 to 22.3 CPU-minutes a die against a budget of 20, and the whole CI run 50.4 minutes
+   against 50. The four round trips took 740 to 803 CPU-seconds each. Listed in signoff/pending as
+   macro_cpu.
 
 The replica bitline ran on far past its trip.
    The group word lines stayed on until the control's done latch ended the read, so at code 3 the replica
