@@ -177,7 +177,7 @@ The model's read paths develop more slowly than the die's cells.
    less than a third of it (tt median 286 to 280 ps against the die's 256). A column on its own, with
    its 16 cells, write driver and sense stage, developed in 270 ps at tt. The die also fires up to 8 %
    later than the sense timing deck at its kept code. Both push the sense ratio up, and at ff sample 1
-   they left 2.038 (listed in signoff/pending).
+   they left 2.038, and 2.044 in the CI run of commit 796669f (listed in signoff/pending).
 
 A whole-macro run took 7 minutes to start when ngspice ran without signoff's start-up file.
    The kit's models sit inside a subcircuit per device, so every one of the macro's 4,200 devices gets
