@@ -76,7 +76,8 @@ The trim kept a code one step too slow at fs.
 
 Code 0 still read the slowest word right at ss and fs.
    With 64 cells at code 0 on 1.63 pF, code 0 fired at 1.10 and 1.02 times a nominal cell's development at
-   ss and fs, so it could never fail there. The table now runs 37, 30, 24, 19, 15, 12, 9 and 7 cells with
+   ss and fs (hand runs of the sense timing deck and of a development deck with one nominal column, schematic),
+   so it could never fail there. The table now runs 37, 30, 24, 19, 15, 12, 9 and 7 cells with
    four precharge cells. The 12 to 9 step (codes 5 to 6) is the smallest whole-cell step there, 1.333 raw,
    so the largest step sits close to its limit.
 
@@ -90,8 +91,8 @@ The first plate for the new table left the trim no code to spare at ff.
    leads, the new delays keep codes 4 (ss), 5 (tt, fs and sf) and 6 (ff).
 
 Scaling the load alone over-corrected the word line lead.
-   The 44 to 8 table on a 19 x 19 um plate with the old word line lead made code 0 about twice as fast at
-   tt, and the word line lead then over-compensated the replica's fixed delays: the first steps reached
+   In hand runs of the sense timing deck (schematic), the 44 to 8 table on a 19 x 19 um plate with the old
+   word line lead made code 0 about twice as fast at tt, and the word line lead then over-compensated the replica's fixed delays: the first steps reached
    1.42 at ff and code 7 fell to 2.06 times a cell's development there. The word line lead's inverter copy
    now has a standard pfet of 1.5/0.15 in place of the low-threshold 1.5/0.35, which shortens the word
    line lead by about 17 ps at every corner. A standard pfet of length 0.35 lengthened it by 50 to 65 ps
@@ -118,7 +119,7 @@ The capture deck first measured a lead of 257 ps.
    The capture lead is the smallest lead of SAE over the sense node's rise at which the output flop still
    takes a 1. In the first version of the deck the precharge returned 0.4 ns before SAE, so it fought the
    cell during the read and slowed its development from 276 to 390 ps. The precharge now returns a gate
-   after SAE, as in the control, and the capture lead is 29 ps at tt.
+   after SAE, as in the control, and the capture lead is 29 ps at tt (hand run of the capture deck, schematic).
 
 Block runs inherited the deck's own supply.
    The block decks carry a .param vdd line for use on their own, and the block runs put the corner's header
