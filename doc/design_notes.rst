@@ -92,12 +92,13 @@ The first plate for the new table left the trim no code to spare at ff.
 
 Scaling the load alone over-corrected the word line lead.
    In hand runs of the sense timing deck (schematic), the 44 to 8 table on a 19 x 19 um plate with the old
-   word line lead made code 0 about twice as fast at tt, and the word line lead then over-compensated the replica's fixed delays: the first steps reached
-   1.42 at ff and code 7 fell to 2.06 times a cell's development there. The word line lead's inverter copy
-   now has a standard pfet of 1.5/0.15 in place of the low-threshold 1.5/0.35, which shortens the word
-   line lead by about 17 ps at every corner. A standard pfet of length 0.35 lengthened it by 50 to 65 ps
-   (early steps to 1.63 at tt and 2.49 at ff), a 3 x 3 um MIM ramp on its inner node made codes 0 and 1
-   fire before the data word line, and a buf_4 as its last stage squeezed the ss step to 1.217.
+   word line lead made code 0 about twice as fast at tt, and the word line lead then over-compensated the
+   replica's fixed delays: the first steps reached 1.42 at ff and code 7 fell to 2.06 times a cell's
+   development there. The word line lead's inverter copy now has a standard pfet of 1.5/0.15 in place of
+   the low-threshold 1.5/0.35, which shortens the word line lead by about 17 ps at every corner. A
+   standard pfet of length 0.35 lengthened it by 50 to 65 ps (early steps to 1.63 at tt and 2.49 at ff), a
+   3 x 3 um MIM ramp on its inner node made codes 0 and 1 fire before the data word line, and a buf_4 as
+   its last stage squeezed the ss step to 1.217.
 
 The replica drew 41 uA of the supply current.
    In a deck with the replica on its own supply, one refresh write and one read at code 4 took 4.26 pC per
