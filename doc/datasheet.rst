@@ -88,8 +88,8 @@ and every word then read back right before any write.
 Production trim
 ---------------
 
-The sense stage fires when the replica bitline trips, and trim[2:0] sets how many of the 37 replica cells
-pull it down: codes 0 to 7 enable 37, 30, 24, 19, 15, 12, 9 and 7 cells. Adjacent codes differ in sense
+The sense stage fires when the replica bitline trips, and trim[2:0] sets how many of the 39 replica cells
+pull it down: codes 0 to 7 enable 39, 31, 25, 20, 16, 13, 10 and 8 cells. Adjacent codes differ in sense
 delay by 1.2 to 1.35 times. You trim each die once, at test, with the trim search logic or an equivalent
 tester program:
 

@@ -77,7 +77,7 @@ The trim kept a code one step too slow at fs.
 Code 0 still read the slowest word right at ss and fs.
    With 64 cells at code 0 on 1.63 pF, code 0 fired at 1.10 and 1.02 times a nominal cell's development at
    ss and fs (hand runs of the sense timing deck and of a development deck with one nominal column, schematic),
-   so it could never fail there. The table now runs 37, 30, 24, 19, 15, 12, 9 and 7 cells with
+   so it could never fail there. The table then ran 37, 30, 24, 19, 15, 12, 9 and 7 cells with
    four precharge cells. The 12 to 9 step (codes 5 to 6) is the smallest whole-cell step there, 1.333 raw,
    so the largest step sits close to its limit.
 
@@ -131,9 +131,12 @@ The control's SAE latch flipped in the periphery deck at ss and fs.
    With a truncation error factor of 15, the latch that ends the read pulse at SAE changed state between
    two far-apart time points at ss while SAE and the delayed clock sat at 0 V, so the read of 0s ended
    3.7 ns after the edge with no SAE. A factor of 7 passed at ss, but in the CI run of commit d63c726 the
-   same failure stopped both fs dies and both fs round trips. The periphery deck now uses a factor of 1,
+   same failure stopped both fs dies and both fs round trips. The periphery deck then used a factor of 1,
    with which hand runs at all five corners passed (77 to 88 CPU seconds each, against 34 at tt with 15).
-   The same failure in a die run shows as a read with no SAE, which stops the bench.
+   The same failure in a die run shows as a read with no SAE, which stops the bench. The deck now uses
+   a factor of 3: hand runs of the periphery decks of the trim searches of the 39 to 8 table at all five
+   corners (signoff's start-up file, six side by side) gave clk to RWL and SAE to dout within 3.3 ps of
+   factor 1 in 59 to 90 CPU seconds against 94 to 123.
 
 Macro
 -----
@@ -171,15 +174,38 @@ A flop fell back to its old bit at SAE's fall with a truncation error factor of 
    die's deck by hand read every word right with a factor of 10 (928 CPU seconds) and 7 (1019), against
    850 with 15, so the die run now uses 10. A run with bypass off took longer than either and was stopped.
 
-The model's read paths develop more slowly than the die's cells.
+The model's read paths developed more slowly than the die's cells.
    Against the dies of the CI run of commit d63c726, the median of the 256 block read paths was 7 to 12 %
    above the median of the die's own 256 cells at ff, tt and ss, and a reread of the ff sample 1 deck with
    a truncation error factor of 7 gave the same cells and fires, so the gap is in the deck, not the step.
    Standing the 15 idle cells' read devices in as one wide device in place of an estimated 5 fF closed
-   less than a third of it (tt median 286 to 280 ps against the die's 256). A column on its own, with
-   its 16 cells, write driver and sense stage, developed in 270 ps at tt. The die also fires up to 8 %
-   later than the sense timing deck at its kept code. Both push the sense ratio up, and at ff sample 1
-   they left 2.038, and 2.044 in the CI run of commit 796669f (listed in signoff/pending).
+   less than a third of it (tt median 286 to 280 ps against the die's 256). The rest was the sense node's
+   load. The deck stood the output flop in as 2 fF, while the flop's data input is one small inverter.
+   With the flop's input inverter on each sense node, a nominal path at fs developed in 545 ps, against
+   543 with the whole flop and 575 with 2 fF (hand runs of one read path batch of the CI run of commit
+   796669f, 11 against 79 CPU seconds with the whole flop). In the trim searches of the 39 to 8 table
+   (schematic, fixed seeds) the median path is now 184, 264, 294, 536 and 538 ps at ff, tt, sf, ss and fs,
+   within 2 % of the die medians of the CI run of commit 796669f, and the slowest path 210, 308, 346, 779
+   and 914 ps against the dies' slowest of 210 to 214, 311 to 316, 348 to 355, 736 to 753 and 850 to 867 ps.
+   Reads in the checkerboard half of a die at ss and fs develop faster than those of the inverse half
+   (fs median 404 against 547 ps), because cells that powered up holding 1 keep their full X. The inverse
+   half writes every 1 over a 0, as the read paths do.
+
+The trim kept code 6 at ff, where the sense ratio reached 2.04.
+   The trim keeps the code above the first that passes on the model, so the latest fire can reach the
+   capture lead's share (1.13 at ff) times the two steps around the first pass. With the 37 to 7 table
+   those were 1.24 and 1.32 at ff, where code 4 missed the model's need by 4 %, and the model kept 6. The
+   die's own replica then fired 8 % later than the nominal deck, as the replica of sample 1 did at every
+   corner (8 to 10 %, against 0 to 4 % for sample 2), which left 2.044 (CI run of commit 796669f). Hand runs of the ff sense timing deck at code 6 with
+   mismatch and seeds 1 to 6 fired at 390 to 420 ps (397 nominal, sample deviation 11 ps). Of that
+   spread, the SAE buffer took 4.5 ps and the word line lead 3 ps, and the rest lies in the replica cells
+   and the trip. A trip inverter and word line lead copy of four times the area left the spread as it was
+   (464 to 491 ps) and lengthened the word line lead by 80 ps, so it was not kept. The table now runs 39, 31,
+   25, 20, 16, 13, 10 and 8 cells on the same plate, whose raw steps are 1.23 to 1.30 and whose adjacent
+   pairs multiply to at most 1.63 (1.71 before). In the sense timing bench (schematic) its steps lie
+   between 1.221 (fs) and 1.314 (ff), and code 0 fires at 0.47 (ff) to 0.90 (ss) of the median read path.
+   The trim searches keep codes 4 (ss), 5 (tt, fs and sf) and 6 (ff), where the model's own ratio is
+   1.47 to 1.72.
 
 A whole-macro run took 7 minutes to start when ngspice ran without signoff's start-up file.
    The kit's models sit inside a subcircuit per device, so every one of the macro's 4,200 devices gets

@@ -58,8 +58,6 @@ def run():
     found = model.search(setting.folder / "model.txt", setting.folder / "trim")
     code, trim_fail, model_access = found["code"], found["fail"], found["model_access_ns"] * 1e-9
     progress(f"trim search kept code {code}{' and raised trim_fail' if trim_fail else ''}")
-    ratio_long_term = long_term(setting, code)
-    block_seconds = setting.cpu_seconds
 
     # Run the die
     plan = die_plan(code)
@@ -78,6 +76,10 @@ def run():
     start, stop = plan.edge(1), plan.edge(1 + 4 * WORDS)
     idd = average_current(vectors, start, stop)
     del vectors
+
+    # Run the long-term blocks after the die, so that they hold no memory slot waiting
+    ratio_long_term = long_term(setting, code)
+    block_seconds = setting.cpu_seconds
     for read in reads:
         if read.errors:
             progress(f"word {read.word} at code {read.code} read {read.value:04x}, not {read.expected:04x}")

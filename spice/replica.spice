@@ -20,9 +20,11 @@ cg5 g5 vss 5f
 cg6 g6 vss 5f
 cg7 g7 vss 5f
 
-* replica cells, 7 2 3 3 4 5 6 7 per group
-* Codes 0 to 7 enable 37, 30, 24, 19, 15, 12, 9 and 7 cells. The two top raw steps are kept at 1.23 and 1.25,
-* because codes 0 and 1 fire a few percent early at tt, ff and sf and widen those steps.
+* replica cells, 8 2 3 3 4 5 6 8 per group
+* Codes 0 to 7 enable 39, 31, 25, 20, 16, 13, 10 and 8 cells. No two adjacent raw steps multiply to more
+* than 1.63, because the trim keeps the code above the first one that passes, and the sense ratio can reach
+* the product of the two steps around the first pass. The top raw step is kept at 1.26, because codes 0
+* and 1 fire a few percent early at tt, ff and sf and widen that step.
 xcell0 rbl g0 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell1 rbl g0 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell2 rbl g0 refresh_wwl refresh_lcl vdd vss replica_cell
@@ -30,39 +32,41 @@ xcell3 rbl g0 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell4 rbl g0 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell5 rbl g0 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell6 rbl g0 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell7 rbl g1 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell7 rbl g0 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell8 rbl g1 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell9 rbl g2 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell9 rbl g1 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell10 rbl g2 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell11 rbl g2 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell12 rbl g3 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell12 rbl g2 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell13 rbl g3 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell14 rbl g3 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell15 rbl g4 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell15 rbl g3 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell16 rbl g4 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell17 rbl g4 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell18 rbl g4 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell19 rbl g5 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell19 rbl g4 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell20 rbl g5 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell21 rbl g5 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell22 rbl g5 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell23 rbl g5 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell24 rbl g6 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell24 rbl g5 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell25 rbl g6 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell26 rbl g6 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell27 rbl g6 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell28 rbl g6 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell29 rbl g6 refresh_wwl refresh_lcl vdd vss replica_cell
-xcell30 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell30 rbl g6 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell31 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell32 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell33 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell34 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell35 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell36 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell37 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
+xcell38 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
 
 * bitline load
-* One 20.8 x 20.8 um plate (about 0.87 pF) puts code 0 at 0.83 (fs) to 0.88 (ss) of the median read path's
+* One 20.8 x 20.8 um plate (about 0.87 pF) puts code 0 at 0.47 (ff) to 0.90 (ss) of the median read path's
 * development and lets the trim keep codes 4 to 6 at the five corners, with a code to spare above. The
 * bitline runs on past its trip in every read, so the charge of a read follows this plate.
 xload1 rbl vss sky130_fd_pr__cap_mim_m3_1 W=20.8 L=20.8 MF=1 m=1
@@ -98,7 +102,7 @@ xlead_buffer lead vss vss vdd vdd rde sky130_fd_sc_hd__clkbuf_4
 * LCL is driven from the refresh WWL itself, so it rises only after WWL has fallen.
 xrefresh_wwl wre vss vss vdd vdd refresh_wwl sky130_fd_sc_hd__buf_4
 xrefresh_lcl refresh_wwl vss vss vdd vdd refresh_lcl sky130_fd_sc_hd__inv_2
-* both lines reach 37 cells in 10 rows, about 125 um of metal each (estimate)
+* both lines reach 39 cells in 10 rows, about 125 um of metal each (estimate)
 crefresh_wwl refresh_wwl vss 19f
 crefresh_lcl refresh_lcl vss 19f
 

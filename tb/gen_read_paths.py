@@ -9,6 +9,8 @@ COLUMNS = 16
 PATHS = ROWS * COLUMNS
 SENSE_P = "L=0.35 W=1.5"
 SENSE_N = "L=1 W=0.42"
+# input inverter of sky130_fd_sc_hd__dfxtp_1
+FLOP_INPUT = "L=0.15 W=0.42"
 # 15 idle read devices of 0.42/0.15, each with its own drain and source
 IDLE = "L=0.15 W=6.3 nf=1 ad=1.827 as=1.827 pd=21.3 ps=21.3 nrd=0.046 nrs=0.046 sa=0 sb=0 sd=0 mult=1 m=1"
 JUNCTIONS = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' "
@@ -51,8 +53,8 @@ def deck_text():
     lines += ["* paths: cell, read bitline, precharge and the sense stage's skewed inverter",
               "* The 15 idle cells of a column load each bitline through their read devices, which stand here",
               "* as one device 15 read devices wide with their junctions, gate off and source on a stored 0.",
-              "* Each bitline also carries 10 fF of wire, and each sense node the flop's data input, about",
-              "* 2 fF (estimates)."]
+              "* Each bitline also carries 10 fF of wire (estimate). Each sense node drives the input inverter of",
+              "* the output flop, which loads it as the whole flop does, within 0.3 % of the development at fs."]
     for path in range(PATHS):
         row = path // COLUMNS
         lines += [f"xcell{path} wbl{row} rbl{path} wwl{row} rwl{row} lcl{row} vdda 0 bitcell",
@@ -61,7 +63,8 @@ def deck_text():
                   f"xsn{path} sense{path} rbl{path} 0 0 sky130_fd_pr__nfet_01v8 {SENSE_N} nf=1 {JUNCTIONS}",
                   f"xidle{path} rbl{path} 0 vdda 0 sky130_fd_pr__nfet_01v8 {IDLE}",
                   f"crbl{path} rbl{path} 0 10f",
-                  f"csense{path} sense{path} 0 2f"]
+                  f"xfp{path} flop{path} sense{path} vdd vdd sky130_fd_pr__pfet_01v8_hvt {FLOP_INPUT} nf=1 {JUNCTIONS}",
+                  f"xfn{path} flop{path} sense{path} 0 0 sky130_fd_pr__nfet_01v8 {FLOP_INPUT} nf=1 {JUNCTIONS}"]
     lines.append("")
 
     # starting state

@@ -6,7 +6,8 @@
 .param vdd=1.8
 * Gear and 1 fC for the flops, as in the macro bench. A truncation error factor of 15 let the control's
 * SAE latch flip between two far-apart time points at ss, and 7 at fs, which ended a read with no SAE.
-.options klu method=gear chgtol=1e-15 trtol=1
+* A factor of 3 gives the figures of factor 1 to within 4 ps at every corner in two thirds of the time.
+.options klu method=gear chgtol=1e-15 trtol=3
 
 * supplies, bench drivers on their own
 vdd vdd 0 pwl(0 0 10n {vdd})
