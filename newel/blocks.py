@@ -27,16 +27,20 @@ class Setting:
     vdd: float
     corner: str = ""
     cpu_seconds: float = 0.0
+    vret: float = None
+    seed: str = ""
 
     @classmethod
-    def from_environment(cls, folder=None):
-        names = ("vdd", "dir", "header", "netlist")
+    def from_environment(cls, folder=None, needs=()):
+        names = ("vdd", "dir", "header", "netlist", *needs)
         if missing := [name for name in names if not os.environ.get(f"SIGNOFF_{name.upper()}")]:
             raise RuntimeError(f"SIGNOFF_{missing[0].upper()} is not set; the block runs take their corner from signoff")
         folder = Path(folder or os.environ["SIGNOFF_DIR"]).resolve()
         folder.mkdir(parents=True, exist_ok=True)
+        vret = os.environ.get("SIGNOFF_VRET")
         return cls(folder, Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
-                   float(os.environ["SIGNOFF_VDD"]), os.environ.get("SIGNOFF_CORNER", ""))
+                   float(os.environ["SIGNOFF_VDD"]), os.environ.get("SIGNOFF_CORNER", ""),
+                   vret=float(vret) if vret else None, seed=os.environ.get("SIGNOFF_SEED", ""))
 
     def models(self, seed=None):
         """The corner's header with the die's own mismatch replaced: none, or the draw of a fixed seed."""
@@ -182,11 +186,10 @@ def characterise(setting):
     return parameters
 
 
-def kept_code(folder=None):
+def kept_code(setting):
     """The corner's trim code from its block runs and the trim search on the model: (code, trim_fail, CPU seconds)."""
     from newel import model
 
-    setting = Setting.from_environment(folder)
     characterise(setting)
     found = model.search(setting.folder / "model.txt", setting.folder / "trim")
     return found["code"], found["fail"], setting.cpu_seconds

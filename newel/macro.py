@@ -5,7 +5,7 @@ import sys
 
 from newel import blocks, model
 from newel.transient import (BITS, NEVER_PS, SLOWEST_CODE, WORDS, Plan, access_time, add_pattern, average_current,
-                             capture_windows, measure, simulate)
+                             capture_windows, figure, measure, simulate)
 
 CYCLE_LIMIT = 75
 FASTEST_CODE = 0
@@ -32,10 +32,6 @@ def sense_ratio(fires, slowest):
     """Both ends of the sense ratio, and the one nearer its limit."""
     low, high = min(fires) / slowest, max(fires) / slowest
     return low, high, (low if low - RATIO_LOW < RATIO_HIGH - high else high)
-
-
-def figure(name, value, digits=4):
-    print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
 def progress(text):

@@ -1,15 +1,13 @@
 """Retention round trip"""
 
-import os
 import subprocess
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy
 
-from newel.blocks import kept_code
-from newel.transient import BITS, PERIOD, WORDS, Plan, crossing, measure, pattern, simulate
+from newel.blocks import Setting, kept_code
+from newel.transient import BITS, PERIOD, WORDS, Plan, crossing, figure, measure, pattern, simulate
 
 VDDA_RAMP = 500e-9
 VDDA_HOLD = 1e-6
@@ -132,27 +130,17 @@ def pulsed(vectors, node, level, start, stop):
 
 # Report
 
-def figure(name, value, digits=4):
-    print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
-
-
 def progress(text):
     print(f"round trip: {text}", flush=True)
 
 
 def run():
-    names = ("corner", "vdd", "vret", "seed", "dir", "header", "netlist")
-    environment = {name: os.environ.get(f"SIGNOFF_{name.upper()}") for name in names}
-    if missing := [name for name in names if name not in ("corner", "seed") and not environment[name]]:
-        raise RuntimeError(f"SIGNOFF_{missing[0].upper()} is not set; the round trip runs under signoff")
-    vdd, vret = float(environment["vdd"]), float(environment["vret"])
-    folder = Path(environment["dir"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header, netlist = Path(environment["header"]).resolve(), Path(environment["netlist"]).resolve()
-    progress(f"corner {environment['corner']}, vdd {vdd} V, vret {vret} V, seed {environment['seed'] or 'none'}")
+    setting = Setting.from_environment(needs=("vret",))
+    vdd, vret = setting.vdd, setting.vret
+    progress(f"corner {setting.corner}, vdd {vdd} V, vret {vret} V, seed {setting.seed or 'none'}")
 
     # Find the corner's code
-    code, trim_fail, block_seconds = kept_code(folder)
+    code, trim_fail, block_seconds = kept_code(setting)
     progress(f"kept code {code}{', trim_fail raised' if trim_fail else ''}")
 
     # Simulate the round trip
@@ -160,7 +148,7 @@ def run():
     nodes = high_nodes(trip.data)
     progress(f"{len(trip.plan.cycles)} cycles of which {trip.clocked} clocked, "
              f"vdda at {vret} V for {VDDA_HOLD * 1e9:.0f} ns between {VDDA_RAMP * 1e9:.0f} ns ramps")
-    vectors, _, seconds = simulate(trip.plan, "round_trip", folder, header, netlist,
+    vectors, _, seconds = simulate(trip.plan, "round_trip", setting.folder, setting.header_path, setting.netlist,
                                    saves=("vdda", REFRESH_WWL, WRITE_PULSE, *nodes))
     progress(f"took {seconds:.0f} CPU seconds, {seconds / trip.clocked:.2f} s per clocked cycle")
 

@@ -306,6 +306,11 @@ def average_current(vectors, start, stop):
     return float(numpy.trapezoid(total[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
+def figure(name, value, digits=4):
+    """Print one figure as 'name = value', as the command benches report them."""
+    print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
 def picoseconds(seconds):
     return int(round(seconds * 1e12))
 

@@ -150,3 +150,14 @@ def test_deck_body_change_that_finds_nothing_fails(tmp_path):
     deck.write_text("* title\n.param fresh=1\n")
     with pytest.raises(RuntimeError, match="no line"):
         blocks.deck_body(deck, "", ((".param refresh=1", ".param refresh=0"),))
+
+
+def test_the_round_trip_setting_needs_the_retention_supply(tmp_path, monkeypatch):
+    for name, value in (("VDD", "1.62"), ("DIR", str(tmp_path)), ("HEADER", "header.spice"), ("NETLIST", "cells.spice")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    monkeypatch.delenv("SIGNOFF_VRET", raising=False)
+    assert blocks.Setting.from_environment().vret is None
+    with pytest.raises(RuntimeError, match="SIGNOFF_VRET"):
+        blocks.Setting.from_environment(needs=("vret",))
+    monkeypatch.setenv("SIGNOFF_VRET", "1.14")
+    assert blocks.Setting.from_environment(needs=("vret",)).vret == pytest.approx(1.14)
