@@ -60,15 +60,16 @@ class Parameters:
     capture_ps: int = 0
     clk_to_rwl_ps: int = 0
     sae_to_dout_ps: int = 0
-    leak_na: int = 0
+    leak_na: int = None
 
     @property
     def slowest_ps(self):
         return max(self.development_ps)
 
     def records(self):
-        lines = [f"clk_to_rwl_ps {self.clk_to_rwl_ps}", f"sae_to_dout_ps {self.sae_to_dout_ps}",
-                 f"capture_ps {self.capture_ps}", f"leak_na {self.leak_na}"]
+        lines = [f"clk_to_rwl_ps {self.clk_to_rwl_ps}", f"sae_to_dout_ps {self.sae_to_dout_ps}", f"capture_ps {self.capture_ps}"]
+        if self.leak_na is not None:
+            lines.append(f"leak_na {self.leak_na}")
         lines += [f"sense_ps {code} {self.sense_ps[code]}" for code in range(CODES)]
         lines.append(f"dev_default_ps {self.slowest_ps}")
         return "\n".join(lines) + "\n"
@@ -162,8 +163,8 @@ def read_paths(setting, fresh=True):
     return found
 
 
-def characterise(setting):
-    """Run every block deck at the corner and return the model's parameters."""
+def characterise(setting, leakage=True):
+    """Run the block decks at the corner and return the model's parameters; the trim search needs no leakage."""
     parameters = Parameters()
     progress(f"corner {setting.corner or '?'}: replica path at every code")
     parameters.sense_ps = sense_delays(setting)
@@ -177,19 +178,26 @@ def characterise(setting):
     text = run_deck(setting, "periphery", "tb/periphery.sp", setting.models())
     parameters.clk_to_rwl_ps = int(round(printed(text, "clk_to_rwl_ps")))
     parameters.sae_to_dout_ps = int(round(printed(text, "sae_to_dout_ps")))
+    (setting.folder / "model.txt").write_text(parameters.records())
+    progress(f"slowest development {parameters.slowest_ps} ps, capture lead {parameters.capture_ps} ps, "
+             f"{setting.cpu_seconds:.0f} CPU seconds")
+    if leakage:
+        add_leakage(setting, parameters)
+    return parameters
+
+
+def add_leakage(setting, parameters):
+    """Run the array in retention and add its leakage to the model's parameter file."""
     progress("array leakage in retention")
     text = run_deck(setting, "retention", "tb/retention.sp", setting.models())
     parameters.leak_na = int(round(printed(text, "leakage_ua") * 1000))
     (setting.folder / "model.txt").write_text(parameters.records())
-    progress(f"slowest development {parameters.slowest_ps} ps, capture lead {parameters.capture_ps} ps, "
-             f"{setting.cpu_seconds:.0f} CPU seconds")
-    return parameters
 
 
 def kept_code(setting):
     """The corner's trim code from its block runs and the trim search on the model: (code, trim_fail, CPU seconds)."""
     from newel import model
 
-    characterise(setting)
+    characterise(setting, leakage=False)
     found = model.search(setting.folder / "model.txt", setting.folder / "trim")
     return found["code"], found["fail"], setting.cpu_seconds

@@ -50,7 +50,7 @@ def run():
     progress(f"corner {setting.corner}, vdd {setting.vdd} V")
 
     # Characterise the corner and trim on its model
-    parameters = blocks.characterise(setting)
+    parameters = blocks.characterise(setting, leakage=False)
     found = model.search(setting.folder / "model.txt", setting.folder / "trim")
     code, trim_fail, model_access = found["code"], found["fail"], found["model_access_ns"] * 1e-9
     progress(f"trim search kept code {code}{' and raised trim_fail' if trim_fail else ''}")
@@ -73,7 +73,8 @@ def run():
     idd = average_current(vectors, start, stop)
     del vectors
 
-    # Run the long-term blocks after the die, so that they hold no memory slot waiting
+    # Run the blocks that the trim search does not need after the die, so that the die starts sooner
+    blocks.add_leakage(setting, parameters)
     ratio_long_term = long_term(setting, code)
     block_seconds = setting.cpu_seconds
     for read in reads:

@@ -118,6 +118,15 @@ def test_model_file_carries_the_slowest_path(tmp_path):
     assert development[(0, 0)] == 410 and development[(15, 15)] == 410
 
 
+def test_model_file_before_the_leakage_run(tmp_path):
+    parameters = blocks.Parameters(sense_ps={code: 500 for code in range(8)}, development_ps=[250],
+                                   capture_ps=30, clk_to_rwl_ps=1300, sae_to_dout_ps=320)
+    path = tmp_path / "model.txt"
+    path.write_text(parameters.records())
+    plain, _, _ = read_die(path)
+    assert plain == {"clk_to_rwl_ps": 1300, "sae_to_dout_ps": 320, "capture_ps": 30}
+
+
 HEADER = "* tt sample 2\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.option seed=2 reltol=1e-3\n.temp 25\n"
 
 
