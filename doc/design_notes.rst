@@ -253,7 +253,8 @@ the configuration tb/crossings.toml (`signoff sim tb/crossings.toml BENCH --corn
 netlists). The first four are slow and cold, fast and hot at low supply, and the passives against the
 transistors. E and F put the replica's MIM load against the cells, which have no MIM. The cell margins and
 the leakage are from the circuits of commit 445768f, and the code steps and trim searches from commit
-095bf15, with the replica's final 20.8 um plate.
+5acb656, with the 39 to 8 table on the 20.8 um plate and the read paths loaded by the flop's input
+inverter.
 
 .. list-table::
    :header-rows: 1
@@ -265,36 +266,38 @@ the leakage are from the circuits of commit 445768f, and the code steps and trim
      - First pass, kept code
    * - A: ss, 1.62 V, 0 C, res and cap low
      - 269 / 235 / 285
-     - 1.242 to 1.323
+     - 1.227 to 1.289
      - 0.0013
      - 4, 5
    * - B: ff, 1.62 V, 70 C, res and cap low
      - 385 / 274 / 413
-     - 1.254 to 1.317
+     - 1.235 to 1.319
      - 0.0043
      - 5, 6
    * - C: ff, 1.62 V, 70 C, res and cap high
      - as B
-     - 1.246 to 1.321
+     - 1.225 to 1.297
      - 0.0043
      - 4, 5
    * - D: ss, 1.98 V, 70 C, res and cap high
      - 438 / 429 / 596
-     - 1.238 to 1.313
+     - 1.224 to 1.286
      - 0.0019
      - 3, 4
    * - E: ff, 1.98 V, 70 C, res and cap high
      - 435 / 350 / 731
-     - 1.245 to 1.318
+     - 1.220 to 1.290
      - 0.0048
      - 4, 5
    * - F: fs, 1.62 V, 0 C, res and cap low
      - 199 / 254 / 196
-     - 1.232 to 1.321
+     - 1.223 to 1.293
      - 0.0010
      - 5, 6
 
 The margins are the minimum over 12 mismatch samples at 0 and 70 C (1.62 V, vret 1.14 V), and for D and
 E at their own 1.98 V, vret 1.26 V and 70 C. No block stopped working and no row was missed. Every trim
-search kept a code with trim_fail low, failed code 0 and left a code to spare above the kept one. With the
-first 18.6 um plate, B and F had kept code 7, with no code to spare, which led to the larger plate.
+search kept a code with trim_fail low, failed code 0 and left a code to spare above the kept one. Code 0
+fired at 0.35 (B) to 0.57 (D) of the model's need, and the model's own sense ratio at the kept code was
+1.45 (A) to 1.70 (F). With the first 18.6 um plate, B and F had kept code 7, with no code to spare, which
+led to the larger plate.
