@@ -221,7 +221,10 @@ Resolving SAE's edges alone did not save CPU time.
 
 Eight dies side by side do not fit in the machine's memory.
    A run holds 2.9 GB, and signoff starts up to one run per core. The bench takes one of a fixed number of
-   memory slots (3.2 GB each, with 3 GB left for the rest) for each ngspice run, and waits for a free one.
+   memory slots for each ngspice run, and waits for a free one. With slots of 3.2 GB and 3 GB left for the
+   rest, the machine's 23.5 GiB gave six slots, and in the CI run of commit 631eb3f the whole-macro runs
+   held the machine to a load of 6.3 to 6.7 while six ran and 6.8 GB stayed available; that run took 54.3
+   minutes. The largest run held 2.72 GiB, so the slots are now 2.9 GiB, which gives seven.
 
 A die took more than its budget of CPU time.
    In the first build's sign-off run in CI (schematic, six runs side by side), a die's 139 cycles took

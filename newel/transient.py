@@ -26,9 +26,9 @@ MAX_STEP = 5e-9
 # Supplies ramp in the first 10 ns, and the first rising edge is idle
 RAMP = 10e-9
 FIRST_EDGE = 25e-9
-# A whole-macro ngspice run holds about 2.9 GB (a model card for each of its 4,200 devices), so dies that run
-# side by side take turns in this many memory slots, sized for 3.2 GB each and 3 GB for the rest of the machine
-SLOT_GB = 3.2
+# A whole-macro ngspice run holds up to 2.72 GiB (a model card for each of its 4,200 devices), so dies that run
+# side by side take turns in memory slots of 2.9 GiB each, with 3 GiB left for the rest of the machine
+SLOT_GB = 2.9
 SLOT_FOLDER = Path("/tmp/newel-sram-macro-slots")
 
 
