@@ -205,7 +205,9 @@ The trim kept code 6 at ff, where the sense ratio reached 2.04.
    pairs multiply to at most 1.63 (1.71 before). In the sense timing bench (schematic) its steps lie
    between 1.221 (fs) and 1.314 (ff), and code 0 fires at 0.47 (ff) to 0.90 (ss) of the median read path.
    The trim searches keep codes 4 (ss), 5 (tt, fs and sf) and 6 (ff), where the model's own ratio is
-   1.47 to 1.72.
+   1.47 to 1.72. In the CI run of commit 631eb3f (schematic, model for the trim) the ten dies read at
+   sense ratios of 1.473 (sf sample 2) to 1.859 (ff sample 1), every pattern read right, code 0 read 14
+   to 16 bits wrong and code 7 none, and the model's read access was within 3.1 % of the dies'.
 
 A whole-macro run took 7 minutes to start when ngspice ran without signoff's start-up file.
    The kit's models sit inside a subcircuit per device, so every one of the macro's 4,200 devices gets
@@ -225,6 +227,14 @@ Eight dies side by side do not fit in the machine's memory.
    rest, the machine's 23.5 GiB gave six slots, and in the CI run of commit 631eb3f the whole-macro runs
    held the machine to a load of 6.3 to 6.7 while six ran and 6.8 GB stayed available; that run took 54.3
    minutes. The largest run held 2.72 GiB, so the slots are now 2.9 GiB, which gives seven.
+
+The two samples of a corner made the same block runs.
+   The block runs set their own mismatch (none, or the fixed seeds of the read paths), so a corner's two
+   samples ran the same decks with the same cells, about 240 CPU-seconds each, and with the four round
+   trips 15 whole sets took 3,600 of the CI run's 18,500 CPU-seconds. A bench's samples now share them:
+   each block run is keyed by its header, cells and deck less their comment lines, the first sample to
+   reach a key runs it under a lock in the bench's folder, and the other reads its log once it has passed.
+   Nothing is shared between benches, so the round trips make their own.
 
 A die took more than its budget of CPU time.
    In the first build's sign-off run in CI (schematic, six runs side by side), a die's 139 cycles took

@@ -1,8 +1,11 @@
 """Block runs for the timed model"""
 
+import fcntl
+import hashlib
 import os
 import re
 import resource
+import shutil
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -27,6 +30,7 @@ class Setting:
     vdd: float
     corner: str = ""
     cpu_seconds: float = 0.0
+    reused: int = 0
     vret: float = None
     seed: str = ""
 
@@ -94,21 +98,48 @@ def deck_body(path, header, changes=()):
     return text
 
 
+def run_key(models, netlist, body):
+    """What decides a block run's result: the header, the cells and the deck, less their comment lines."""
+    lines = [line for text in (models, netlist, body) for line in text.split("\n") if not line.lstrip().startswith("*")]
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()[:24]
+
+
 def run_deck(setting, name, deck, models, changes=()):
-    """Run one bench deck at the setting's corner; returns its log text."""
+    """Run one bench deck at the setting's corner; returns its log text.
+
+    The two samples of a corner make the same block runs, since the runs set their own mismatch. Whichever
+    sample comes first runs a deck, and the other reads its log, found by the run's key in the bench's folder.
+    """
+    body = deck_body(ROOT / deck, models, changes)
     run = setting.folder / f"{name}.sp"
     log = setting.folder / f"{name}.log"
-    run.write_text(f"* newel-sram block run {name}\n{models}\n.include \"{setting.netlist}\"\n{deck_body(ROOT / deck, models, changes)}\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", str(run)], stdout=output, stderr=subprocess.STDOUT, cwd=setting.folder)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    setting.cpu_seconds += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or (trouble := TROUBLE.findall(text)):
-        reason = trouble[0].strip() if done.returncode == 0 else f"exit code {done.returncode}"
-        raise RuntimeError(f"ngspice failed on {run}: {reason}; see {log}")
-    return text
+    run.write_text(f"* newel-sram block run {name}\n{models}\n.include \"{setting.netlist}\"\n{body}\n")
+    shared = setting.folder.parent / "block_runs"
+    shared.mkdir(parents=True, exist_ok=True)
+    key = run_key(models, setting.netlist.read_text(), body)
+    with open(shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        made = shared / f"{key}.log"
+        if made.exists():
+            shutil.copyfile(made, log)
+            setting.reused += 1
+            return log.read_text(errors="replace")
+
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(log, "w") as output:
+            done = subprocess.run(["ngspice", "-b", str(run)], stdout=output, stderr=subprocess.STDOUT, cwd=setting.folder)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        setting.cpu_seconds += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        text = log.read_text(errors="replace")
+        if done.returncode != 0 or (trouble := TROUBLE.findall(text)):
+            reason = trouble[0].strip() if done.returncode == 0 else f"exit code {done.returncode}"
+            raise RuntimeError(f"ngspice failed on {run}: {reason}; see {log}")
+
+        # publish the log only once the run has passed
+        partial = shared / f"{key}.partial"
+        shutil.copyfile(log, partial)
+        os.replace(partial, made)
+        return text
 
 
 def printed(text, name):
@@ -180,7 +211,7 @@ def characterise(setting, leakage=True):
     parameters.sae_to_dout_ps = int(round(printed(text, "sae_to_dout_ps")))
     (setting.folder / "model.txt").write_text(parameters.records())
     progress(f"slowest development {parameters.slowest_ps} ps, capture lead {parameters.capture_ps} ps, "
-             f"{setting.cpu_seconds:.0f} CPU seconds")
+             f"{setting.cpu_seconds:.0f} CPU seconds, {setting.reused} runs read from the corner's other sample")
     if leakage:
         add_leakage(setting, parameters)
     return parameters

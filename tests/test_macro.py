@@ -1,5 +1,7 @@
 """Macro bench and block run measurement tests"""
 
+import subprocess
+
 import pytest
 
 from newel import blocks
@@ -170,3 +172,39 @@ def test_the_round_trip_setting_needs_the_retention_supply(tmp_path, monkeypatch
         blocks.Setting.from_environment(needs=("vret",))
     monkeypatch.setenv("SIGNOFF_VRET", "1.14")
     assert blocks.Setting.from_environment(needs=("vret",)).vret == pytest.approx(1.14)
+
+
+def test_run_key_ignores_comments_and_sees_changes():
+    base = blocks.run_key("* ff sample 1\n.temp 70\n", "* cells of bench macro\n.subckt a\n", "tran 1n 2n\n")
+    assert base == blocks.run_key("* ff sample 2\n.temp 70\n", "* cells of bench round_trip\n.subckt a\n", "tran 1n 2n\n")
+    assert base != blocks.run_key("* ff sample 1\n.temp 0\n", "* cells of bench macro\n.subckt a\n", "tran 1n 2n\n")
+    assert base != blocks.run_key("* ff sample 1\n.temp 70\n", "* cells of bench macro\n.subckt a\n", "tran 1n 3n\n")
+
+
+def test_the_second_sample_reads_the_first_samples_run(tmp_path, monkeypatch):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* a block deck\ntran 1n 2n\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    calls = []
+
+    def fake_ngspice(argv, stdout, **_):
+        calls.append(argv[-1])
+        stdout.write("value = 42\n")
+        return subprocess.CompletedProcess(argv, 0)
+
+    monkeypatch.setattr(blocks.subprocess, "run", fake_ngspice)
+    settings = []
+    for sample in (1, 2):
+        folder = tmp_path / "bench" / f"ff_sample_{sample}"
+        folder.mkdir(parents=True)
+        settings.append(blocks.Setting(folder, tmp_path / "header.spice", tmp_path / "cells.spice", 1.98))
+        text = blocks.run_deck(settings[-1], "block", deck, f"* ff sample {sample}\n.temp 70\n")
+        assert blocks.printed(text, "value") == 42
+    assert len(calls) == 1 and settings[1].reused == 1 and settings[0].reused == 0
+
+    # a run that failed is never read by the other sample
+    monkeypatch.setattr(blocks.subprocess, "run", lambda argv, stdout, **_: subprocess.CompletedProcess(argv, 1))
+    with pytest.raises(RuntimeError, match="exit code 1"):
+        blocks.run_deck(settings[0], "other", deck, "* ff sample 1\n.temp 0\n")
+    with pytest.raises(RuntimeError, match="exit code 1"):
+        blocks.run_deck(settings[1], "other", deck, "* ff sample 2\n.temp 0\n")
