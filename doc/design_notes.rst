@@ -234,7 +234,10 @@ The two samples of a corner made the same block runs.
    trips 15 whole sets took 3,600 of the CI run's 18,500 CPU-seconds. A bench's samples now share them:
    each block run is keyed by its header, cells and deck less their comment lines, the first sample to
    reach a key runs it under a lock in the bench's folder, and the other reads its log once it has passed.
-   Nothing is shared between benches, so the round trips make their own.
+   A sample passes over a deck that the other is running, so the two make different decks side by side:
+   the ff block runs of two samples took 162 s of wall time with 92 and 149 CPU-seconds (hand run beside
+   a CI run, the parameter file equal to that of the ff trim search). Nothing is shared between benches,
+   so the round trips make their own.
 
 A die took more than its budget of CPU time.
    In the first build's sign-off run in CI (schematic, six runs side by side), a die's 139 cycles took

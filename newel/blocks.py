@@ -104,8 +104,9 @@ def run_key(models, netlist, body):
     return hashlib.sha256("\n".join(lines).encode()).hexdigest()[:24]
 
 
-def run_deck(setting, name, deck, models, changes=()):
-    """Run one bench deck at the setting's corner; returns its log text.
+def run_deck(setting, name, deck, models, changes=(), wait=True):
+    """Run one bench deck at the setting's corner; returns its log text, or None where wait is false and the
+    corner's other sample is running the same deck.
 
     The two samples of a corner make the same block runs, since the runs set their own mismatch. Whichever
     sample comes first runs a deck, and the other reads its log, found by the run's key in the bench's folder.
@@ -118,7 +119,10 @@ def run_deck(setting, name, deck, models, changes=()):
     shared.mkdir(parents=True, exist_ok=True)
     key = run_key(models, setting.netlist.read_text(), body)
     with open(shared / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            fcntl.flock(lock, fcntl.LOCK_EX | (0 if wait else fcntl.LOCK_NB))
+        except BlockingIOError:
+            return None
         made = shared / f"{key}.log"
         if made.exists():
             shutil.copyfile(made, log)
@@ -140,6 +144,23 @@ def run_deck(setting, name, deck, models, changes=()):
         shutil.copyfile(log, partial)
         os.replace(partial, made)
         return text
+
+
+def run_decks(setting, runs):
+    """Run independent block decks, each given as (name, deck, models, changes); returns their logs by name.
+
+    A deck that the corner's other sample is running is passed over for the next one, so the two samples
+    make different decks side by side and read each other's logs.
+    """
+    texts, pending = {}, list(runs)
+    while pending:
+        for index, run in enumerate(pending):
+            if (text := run_deck(setting, *run, wait=False)) is not None:
+                break
+        else:
+            index, text = 0, run_deck(setting, *pending[0])
+        texts[pending.pop(index)[0]] = text
+    return texts
 
 
 def printed(text, name):
@@ -174,41 +195,47 @@ def developments(text, rows=4, columns=16):
 
 # Block runs
 
-def sense_delays(setting, refresh=True, only=None):
-    """Sense delay of every code, or of one, read in the cycle after a refresh or with the replica at its DC level."""
+def sense_run(setting, refresh=True, only=None):
+    """The replica path at every code, or at one, read in the cycle after a refresh or with the replica at its DC level."""
     changes = [] if refresh else [(".param refresh=1", ".param refresh=0")]
-    codes = range(CODES) if only is None else [only]
     if only is not None:
         # run the one code, and skip the steps between codes that were not run
         changes += [("let code = 0", f"let code = {only}"), ("while code < 8", f"while code < {only + 1}"), ("while k < 7", "while k < 0")]
-    text = run_deck(setting, "sense_timing" + ("" if refresh else "_dc"), "tb/sense_timing.sp", setting.models(), changes)
+    return ("sense_timing" + ("" if refresh else "_dc"), "tb/sense_timing.sp", setting.models(), changes)
+
+
+def sense_delays(text, codes=range(CODES)):
     return {code: int(round(printed(text, f"sense_delay_ps_c{code}"))) for code in codes}
 
 
-def read_paths(setting, fresh=True):
-    found = []
-    for seed in PATH_SEEDS:
-        changes = () if fresh else ((".param fresh=1", ".param fresh=0"),)
-        name = f"read_paths_{seed}" + ("" if fresh else "_dc")
-        found += developments(run_deck(setting, name, "tb/read_paths.sp", setting.models(seed), changes))
+def path_runs(setting, fresh=True):
+    """The 256 read paths in batches of 64, each with its fixed seed."""
+    changes = () if fresh else ((".param fresh=1", ".param fresh=0"),)
+    return [(f"read_paths_{seed}" + ("" if fresh else "_dc"), "tb/read_paths.sp", setting.models(seed), changes)
+            for seed in PATH_SEEDS]
+
+
+def path_developments(texts, runs):
+    found = [delay for run in runs for delay in developments(texts[run[0]])]
+    if len(found) != len(PATH_SEEDS) * PATHS_PER_BATCH:
+        raise RuntimeError(f"the read path runs gave {len(found)} paths")
     return found
 
 
 def characterise(setting, leakage=True):
     """Run the block decks at the corner and return the model's parameters; the trim search needs no leakage."""
     parameters = Parameters()
-    progress(f"corner {setting.corner or '?'}: replica path at every code")
-    parameters.sense_ps = sense_delays(setting)
-    progress(f"{len(PATH_SEEDS) * PATHS_PER_BATCH} read paths with mismatch, {len(PATH_SEEDS)} batches")
-    parameters.development_ps = read_paths(setting)
-    if len(parameters.development_ps) != len(PATH_SEEDS) * PATHS_PER_BATCH:
-        raise RuntimeError(f"the read path runs gave {len(parameters.development_ps)} paths")
-    progress("capture lead of the output flop")
-    parameters.capture_ps = int(round(printed(run_deck(setting, "capture", "tb/capture.sp", setting.models()), "capture_ps")))
-    progress("periphery: clock to read word line, SAE to dout")
-    text = run_deck(setting, "periphery", "tb/periphery.sp", setting.models())
-    parameters.clk_to_rwl_ps = int(round(printed(text, "clk_to_rwl_ps")))
-    parameters.sae_to_dout_ps = int(round(printed(text, "sae_to_dout_ps")))
+    progress(f"corner {setting.corner or '?'}: replica path at every code, {len(PATH_SEEDS) * PATHS_PER_BATCH} read paths "
+             f"with mismatch in {len(PATH_SEEDS)} batches, capture lead of the output flop, periphery")
+    paths = path_runs(setting)
+    runs = [sense_run(setting), *paths, ("capture", "tb/capture.sp", setting.models(), ()),
+            ("periphery", "tb/periphery.sp", setting.models(), ())]
+    texts = run_decks(setting, runs)
+    parameters.sense_ps = sense_delays(texts["sense_timing"])
+    parameters.development_ps = path_developments(texts, paths)
+    parameters.capture_ps = int(round(printed(texts["capture"], "capture_ps")))
+    parameters.clk_to_rwl_ps = int(round(printed(texts["periphery"], "clk_to_rwl_ps")))
+    parameters.sae_to_dout_ps = int(round(printed(texts["periphery"], "sae_to_dout_ps")))
     (setting.folder / "model.txt").write_text(parameters.records())
     progress(f"slowest development {parameters.slowest_ps} ps, capture lead {parameters.capture_ps} ps, "
              f"{setting.cpu_seconds:.0f} CPU seconds, {setting.reused} runs read from the corner's other sample")
@@ -217,12 +244,24 @@ def characterise(setting, leakage=True):
     return parameters
 
 
-def add_leakage(setting, parameters):
-    """Run the array in retention and add its leakage to the model's parameter file."""
-    progress("array leakage in retention")
-    text = run_deck(setting, "retention", "tb/retention.sp", setting.models())
+def add_leakage(setting, parameters, text=None):
+    """Add the array's leakage in retention to the model's parameter file, running the deck where no log is given."""
+    if text is None:
+        progress("array leakage in retention")
+        text = run_deck(setting, "retention", "tb/retention.sp", setting.models())
     parameters.leak_na = int(round(printed(text, "leakage_ua") * 1000))
     (setting.folder / "model.txt").write_text(parameters.records())
+
+
+def after_die(setting, parameters, code):
+    """The leakage for the model, and the sense ratio after reads alone: the replica at the kept code and the 256
+    read paths, all at their DC levels."""
+    progress(f"array leakage in retention, replica and read paths at their DC levels at code {code}")
+    paths = path_runs(setting, fresh=False)
+    texts = run_decks(setting, [("retention", "tb/retention.sp", setting.models(), ()),
+                                sense_run(setting, refresh=False, only=code), *paths])
+    add_leakage(setting, parameters, texts["retention"])
+    return sense_delays(texts["sense_timing_dc"], [code])[code] / max(path_developments(texts, paths))
 
 
 def kept_code(setting):

@@ -38,13 +38,6 @@ def progress(text):
     print(f"macro: {text}", flush=True)
 
 
-def long_term(setting, code):
-    """Sense ratio after reads alone: the replica and the 256 read paths with X at its DC level."""
-    sense = blocks.sense_delays(setting, refresh=False, only=code)[code]
-    slowest = max(blocks.read_paths(setting, fresh=False))
-    return sense / slowest
-
-
 def run():
     setting = blocks.Setting.from_environment()
     progress(f"corner {setting.corner}, vdd {setting.vdd} V")
@@ -74,8 +67,7 @@ def run():
     del vectors
 
     # Run the blocks that the trim search does not need after the die, so that the die starts sooner
-    blocks.add_leakage(setting, parameters)
-    ratio_long_term = long_term(setting, code)
+    ratio_long_term = blocks.after_die(setting, parameters, code)
     block_seconds = setting.cpu_seconds
     for read in reads:
         if read.errors:

@@ -1,6 +1,7 @@
 """Macro bench and block run measurement tests"""
 
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -208,3 +209,45 @@ def test_the_second_sample_reads_the_first_samples_run(tmp_path, monkeypatch):
         blocks.run_deck(settings[0], "other", deck, "* ff sample 1\n.temp 0\n")
     with pytest.raises(RuntimeError, match="exit code 1"):
         blocks.run_deck(settings[1], "other", deck, "* ff sample 2\n.temp 0\n")
+
+
+def test_a_deck_that_the_other_sample_runs_is_passed_over(tmp_path, monkeypatch):
+    import fcntl
+    import threading
+
+    decks = {}
+    for name in ("first", "second"):
+        decks[name] = tmp_path / f"{name}.sp"
+        decks[name].write_text(f"* the {name} deck\ntran 1n 2n\n.print {name}\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    folder = tmp_path / "bench" / "tt_sample_2"
+    folder.mkdir(parents=True)
+    setting = blocks.Setting(folder, tmp_path / "header.spice", tmp_path / "cells.spice", 1.8)
+    header = "* tt sample 2\n.temp 25\n"
+    ran = []
+
+    def fake_ngspice(argv, stdout, **_):
+        ran.append(argv[-1])
+        stdout.write("value = 2\n")
+        return subprocess.CompletedProcess(argv, 0)
+
+    monkeypatch.setattr(blocks.subprocess, "run", fake_ngspice)
+
+    # the other sample holds the first deck and publishes its log a little later
+    shared = tmp_path / "bench" / "block_runs"
+    shared.mkdir()
+    key = blocks.run_key(header, "* cells\n", blocks.deck_body(decks["first"], header))
+    lock = open(shared / f"{key}.lock", "w")
+    fcntl.flock(lock, fcntl.LOCK_EX)
+
+    def publish():
+        (shared / f"{key}.log").write_text("value = 1\n")
+        fcntl.flock(lock, fcntl.LOCK_UN)
+
+    timer = threading.Timer(0.3, publish)
+    timer.start()
+    texts = blocks.run_decks(setting, [("first", decks["first"], header, ()), ("second", decks["second"], header, ())])
+    timer.join()
+    lock.close()
+    assert blocks.printed(texts["first"], "value") == 1 and blocks.printed(texts["second"], "value") == 2
+    assert [Path(path).name for path in ran] == ["second.sp"] and setting.reused == 1
