@@ -226,7 +226,10 @@ Eight dies side by side do not fit in the machine's memory.
    memory slots for each ngspice run, and waits for a free one. With slots of 3.2 GB and 3 GB left for the
    rest, the machine's 23.5 GiB gave six slots, and in the CI run of commit 631eb3f the whole-macro runs
    held the machine to a load of 6.3 to 6.7 while six ran and 6.8 GB stayed available; that run took 54.3
-   minutes. The largest run held 2.72 GiB, so the slots are now 2.9 GiB, which gives seven.
+   minutes. The largest run held 2.72 GiB, so slots of 2.9 GiB give seven, but in a CI run of commit
+   51dbd89 (stopped after its first wave) seven dies side by side took 1,045 to 1,223 CPU-seconds each
+   against 908 to 1,105 for six, so the whole-macro runs are bound by the machine's memory traffic and not
+   by its cores, and a second wave would have ended later. The slots stay at 3.2 GiB, six of them.
 
 The two samples of a corner made the same block runs.
    The block runs set their own mismatch (none, or the fixed seeds of the read paths), so a corner's two

@@ -27,8 +27,9 @@ MAX_STEP = 5e-9
 RAMP = 10e-9
 FIRST_EDGE = 25e-9
 # A whole-macro ngspice run holds up to 2.72 GiB (a model card for each of its 4,200 devices), so dies that run
-# side by side take turns in memory slots of 2.9 GiB each, with 3 GiB left for the rest of the machine
-SLOT_GB = 2.9
+# side by side take turns in memory slots of 3.2 GiB each, with 3 GiB left for the rest of the machine. Seven
+# slots would fit, but seven runs side by side each took 12 to 15 % more CPU time than six.
+SLOT_GB = 3.2
 SLOT_FOLDER = Path("/tmp/newel-sram-macro-slots")
 
 
