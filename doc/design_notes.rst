@@ -207,7 +207,9 @@ The trim kept code 6 at ff, where the sense ratio reached 2.04.
    The trim searches keep codes 4 (ss), 5 (tt, fs and sf) and 6 (ff), where the model's own ratio is
    1.47 to 1.72. In the CI run of commit 631eb3f (schematic, model for the trim) the ten dies read at
    sense ratios of 1.473 (sf sample 2) to 1.859 (ff sample 1), every pattern read right, code 0 read 14
-   to 16 bits wrong and code 7 none, and the model's read access was within 3.1 % of the dies'.
+   to 16 bits wrong and code 7 none, and the model's read access was within 3.1 % of the dies'. The CI
+   run of commit d6fe985 gave the same figures. Its stretch die at tt and 1.5 V, below the operating
+   range, read its pattern right at a sense ratio of 2.082, which no row judges.
 
 A whole-macro run took 7 minutes to start when ngspice ran without signoff's start-up file.
    The kit's models sit inside a subcircuit per device, so every one of the macro's 4,200 devices gets
@@ -228,8 +230,8 @@ Eight dies side by side do not fit in the machine's memory.
    held the machine to a load of 6.3 to 6.7 while six ran and 6.8 GB stayed available; that run took 54.3
    minutes. The largest run held 2.72 GiB, so slots of 2.9 GiB give seven, but in a CI run of commit
    51dbd89 (stopped after its first wave) seven dies side by side took 1,045 to 1,223 CPU-seconds each
-   against 908 to 1,105 for six, so the whole-macro runs are bound by the machine's memory traffic and not
-   by its cores, and a second wave would have ended later. The slots stay at 3.2 GiB, six of them.
+   against 908 to 1,105 for six. The whole-macro runs are bound by the machine's memory traffic more than by
+   its cores, so the slots stay at 3.2 GiB, six of them.
 
 The two samples of a corner made the same block runs.
    The block runs set their own mismatch (none, or the fixed seeds of the read paths), so a corner's two
@@ -250,8 +252,14 @@ A die took more than its budget of CPU time.
    796669f (schematic, six whole-macro runs side by side), the block runs took 241 to 289 CPU-seconds, the
    die run 851 to 1066 (12.3 to 15.4 s a cycle, with the truncation error factor of 10 that the output
    flops need), 18.6 to 22.3 CPU-minutes a die against a budget of 20, and the whole CI run 50.4 minutes
-   against 50. The four round trips took 740 to 803 CPU-seconds each. Listed in signoff/pending as
-   macro_cpu.
+   against 50. The four round trips took 740 to 803 CPU-seconds each. The periphery deck's truncation
+   factor of 3, the leakage and long-term runs after the die, and the block runs shared by the samples
+   of a corner cut the wait before a die's run from 4.5 to 2.5 minutes. In the CI run of commit d6fe985
+   (schematic, six whole-macro runs side by side) the die runs took 1,008 to 1,250 CPU-seconds, 12 to
+   26 % more than in the run of commit 796669f, whose die deck differed by two replica cells, and with 94
+   to 213 s of block runs a die took 19.0 to 24.1 CPU-minutes. The whole CI run took 55.8 minutes against 50. Its 15 whole-macro
+   runs of 16 to 18 minutes each hold the six slots for about 45 minutes, so the budget needs fewer or
+   cheaper whole-macro runs. Listed in signoff/pending as macro_cpu.
 
 The replica bitline ran on far past its trip.
    The group word lines stayed on until the control's done latch ended the read, so at code 3 the replica

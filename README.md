@@ -19,24 +19,24 @@ production test by a march on the timed model.
 ## Results
 
 <!-- results: written by newel/datasheet.py from a signoff run; edit the script, not the table -->
-Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commit 796669f (2026-12-26), schematic netlists with the trim from the model. The run's verdict: OPEN.
+Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commit d6fe985 (2026-12-26), schematic netlists with the trim from the model. The run's verdict: PASS.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
 | Hold SNM at 1.14 V, every corner, 0 and 70 C, minimum over mismatch (transistors) | at least 120 | 199.1 | mV | fs temp=0 vdd=1.62 vret=1.14 sample 6 | met on the schematic | transistors (schematic) |
 | Read SNM at 1.62 V, worst corner, minimum over mismatch (transistors) | at least 110 | 234.5 | mV | ss temp=0 vdd=1.62 vret=1.14 sample 10 | met on the schematic | transistors (schematic) |
 | Write margin at 1.62 V, worst corner, minimum over mismatch (transistors) | at least 150 | 196.2 | mV | fs temp=0 vdd=1.62 vret=1.14 sample 4 | met on the schematic | transistors (schematic) |
-| Read access, clock to data, after trim, ss, 1.62 V, 0 C (extracted column) | at most 6 | 3.967 | ns | ss sample 1 | met on the schematic | transistors (schematic), model for trim |
-| After trim, sense fire over the slowest cell's bitline development (extracted column) | at least 1.2, at most 2 | 2.044 |  | ff sample 1 | missed on the schematic | transistors (schematic), model for trim |
-| Smallest ratio of sense delay between adjacent trim codes | at least 1.2 | 1.2238 |  | fs | met on the schematic | transistors (schematic) |
-| Largest ratio of sense delay between adjacent trim codes | at most 1.35 | 1.3293 |  | sf | met on the schematic | transistors (schematic) |
-| Bits read wrong at trim code 0 | at least 1 | 14 |  | ss sample 1 | met on the schematic | transistors (schematic), model for trim |
+| Read access, clock to data, after trim, ss, 1.62 V, 0 C (extracted column) | at most 6 | 3.864 | ns | ss sample 1 | met on the schematic | transistors (schematic), model for trim |
+| After trim, sense fire over the slowest cell's bitline development (extracted column) | at least 1.2, at most 2 | 1.859 |  | ff sample 1 | met on the schematic | transistors (schematic), model for trim |
+| Smallest ratio of sense delay between adjacent trim codes | at least 1.2 | 1.222 |  | fs | met on the schematic | transistors (schematic) |
+| Largest ratio of sense delay between adjacent trim codes | at most 1.35 | 1.3172 |  | sf | met on the schematic | transistors (schematic) |
+| Bits read wrong at trim code 0 | at least 1 | 14 |  | fs sample 1 | met on the schematic | transistors (schematic), model for trim |
 | Bits read wrong at trim code 7 | at most 0 | 0 |  | tt sample 1 | met on the schematic | transistors (schematic), model for trim |
 | Array leakage in retention at ff, 1.26 V, 70 C (transistors) | at most 1 | 0.0048297 | uA | ff | met on the schematic | transistors (schematic) |
-| Supply current at typical, 1.8 V, 25 C, alternating read and write at 20 MHz (transistors) | at most 70 | 53.16 | uA | tt sample 2 | met on the schematic | transistors (schematic), model for trim |
+| Supply current at typical, 1.8 V, 25 C, alternating read and write at 20 MHz (transistors) | at most 70 | 54.1 | uA | tt sample 2 | met on the schematic | transistors (schematic), model for trim |
 | Checkerboard and inverse written and read, whole macro at typical | at most 0 | 0 |  | tt sample 1 | met on the schematic | transistors (schematic), model for trim |
 | Checkerboard and inverse written and read, whole macro at every corner | at most 0 | 0 |  | tt sample 1 | met on the schematic | transistors (schematic), model for trim |
-| Model read access against the extracted column | at most 15 | 4.054 | % | fs sample 1 | met on the schematic | transistors (schematic), model for trim |
+| Model read access against the extracted column | at most 15 | 3.095 | % | fs sample 1 | met on the schematic | transistors (schematic), model for trim |
 | Self-checking bench of the trim search around the model | at most 0 | 0 |  | tt | met | model |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | met | model |
 | Worst setup slack at the slow and fast Liberty corners, 5 % derate | at least 0 | 35.462 | ns | tt | met | routed netlist |
@@ -46,7 +46,7 @@ Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commi
 | Clean pattern at 1.5 V, typical | at most 0 | 0 |  | tt vdd=1.5 | met on the schematic (stretch) | transistors (schematic), model for trim |
 | Array leakage in retention at ff, 1.26 V, 70 C, every cell with its own mismatch draw (transistors) | at most 1 | 0.0065263 | uA | ff sample 3 | met on the schematic | transistors (schematic) |
 | Retained pattern read back after a retention round trip, before any write (transistors) | at most 0 | 0 |  | ss sample 1 | met on the schematic | transistors (schematic), model for trim |
-| Sense fire at the kept code over the slowest read path's development, replica and cells at their DC levels (transistors) | at least 1.2, at most 2 | 1.38 |  | ss sample 1 | met on the schematic | transistors (schematic), model for trim |
+| Sense fire at the kept code over the slowest read path's development, replica and cells at their DC levels (transistors) | at least 1.2, at most 2 | 1.452 |  | ss sample 1 | met on the schematic | transistors (schematic), model for trim |
 <!-- end of results -->
 
 ## Tools
