@@ -99,8 +99,13 @@ def deck_body(path, header, changes=()):
 
 
 def run_key(models, netlist, body):
-    """What decides a block run's result: the header, the cells and the deck, less their comment lines."""
-    lines = [line for text in (models, netlist, body) for line in text.split("\n") if not line.lstrip().startswith("*")]
+    """What decides a block run's result: the header, the cells, the deck and the project's files that it
+    includes, less their comment lines."""
+    texts = [models, netlist, body]
+    for path in re.findall(r'(?m)^\.include\s+"([^"]+)"', body):
+        if Path(path).is_relative_to(ROOT):
+            texts.append(Path(path).read_text())
+    lines = [line for text in texts for line in text.split("\n") if not line.lstrip().startswith("*")]
     return hashlib.sha256("\n".join(lines).encode()).hexdigest()[:24]
 
 

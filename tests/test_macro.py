@@ -182,18 +182,24 @@ def test_run_key_ignores_comments_and_sees_changes():
     assert base != blocks.run_key("* ff sample 1\n.temp 70\n", "* cells of bench macro\n.subckt a\n", "tran 1n 3n\n")
 
 
-def test_the_second_sample_reads_the_first_samples_run(tmp_path, monkeypatch):
-    deck = tmp_path / "deck.sp"
-    deck.write_text("* a block deck\ntran 1n 2n\n")
-    (tmp_path / "cells.spice").write_text("* cells\n")
-    calls = []
+@pytest.fixture
+def ngspice_runs(monkeypatch):
+    """Stands in for ngspice: each run prints value = 42, and the decks run are listed by name."""
+    ran = []
 
     def fake_ngspice(argv, stdout, **_):
-        calls.append(argv[-1])
+        ran.append(Path(argv[-1]).name)
         stdout.write("value = 42\n")
         return subprocess.CompletedProcess(argv, 0)
 
     monkeypatch.setattr(blocks.subprocess, "run", fake_ngspice)
+    return ran
+
+
+def test_the_second_sample_reads_the_first_samples_run(tmp_path, monkeypatch, ngspice_runs):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* a block deck\ntran 1n 2n\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
     settings = []
     for sample in (1, 2):
         folder = tmp_path / "bench" / f"ff_sample_{sample}"
@@ -201,7 +207,7 @@ def test_the_second_sample_reads_the_first_samples_run(tmp_path, monkeypatch):
         settings.append(blocks.Setting(folder, tmp_path / "header.spice", tmp_path / "cells.spice", 1.98))
         text = blocks.run_deck(settings[-1], "block", deck, f"* ff sample {sample}\n.temp 70\n")
         assert blocks.printed(text, "value") == 42
-    assert len(calls) == 1 and settings[1].reused == 1 and settings[0].reused == 0
+    assert len(ngspice_runs) == 1 and settings[1].reused == 1 and settings[0].reused == 0
 
     # a run that failed is never read by the other sample
     monkeypatch.setattr(blocks.subprocess, "run", lambda argv, stdout, **_: subprocess.CompletedProcess(argv, 1))
@@ -211,7 +217,7 @@ def test_the_second_sample_reads_the_first_samples_run(tmp_path, monkeypatch):
         blocks.run_deck(settings[1], "other", deck, "* ff sample 2\n.temp 0\n")
 
 
-def test_a_deck_that_the_other_sample_runs_is_passed_over(tmp_path, monkeypatch):
+def test_a_deck_that_the_other_sample_runs_is_passed_over(tmp_path, ngspice_runs):
     import fcntl
     import threading
 
@@ -224,14 +230,6 @@ def test_a_deck_that_the_other_sample_runs_is_passed_over(tmp_path, monkeypatch)
     folder.mkdir(parents=True)
     setting = blocks.Setting(folder, tmp_path / "header.spice", tmp_path / "cells.spice", 1.8)
     header = "* tt sample 2\n.temp 25\n"
-    ran = []
-
-    def fake_ngspice(argv, stdout, **_):
-        ran.append(argv[-1])
-        stdout.write("value = 2\n")
-        return subprocess.CompletedProcess(argv, 0)
-
-    monkeypatch.setattr(blocks.subprocess, "run", fake_ngspice)
 
     # the other sample holds the first deck and publishes its log a little later
     shared = tmp_path / "bench" / "block_runs"
@@ -249,5 +247,15 @@ def test_a_deck_that_the_other_sample_runs_is_passed_over(tmp_path, monkeypatch)
     texts = blocks.run_decks(setting, [("first", decks["first"], header, ()), ("second", decks["second"], header, ())])
     timer.join()
     lock.close()
-    assert blocks.printed(texts["first"], "value") == 1 and blocks.printed(texts["second"], "value") == 2
-    assert [Path(path).name for path in ran] == ["second.sp"] and setting.reused == 1
+    assert blocks.printed(texts["first"], "value") == 1 and blocks.printed(texts["second"], "value") == 42
+    assert ngspice_runs == ["second.sp"] and setting.reused == 1
+
+
+def test_run_key_follows_the_project_files_that_a_deck_includes(tmp_path, monkeypatch):
+    included = tmp_path / "replica.spice"
+    included.write_text(".subckt replica\nc1 a b 1p\n.ends\n")
+    monkeypatch.setattr(blocks, "ROOT", tmp_path)
+    body = f'.include "{included}"\ntran 1n 2n\n'
+    before = blocks.run_key("* header\n", "* cells\n", body)
+    included.write_text(".subckt replica\nc1 a b 2p\n.ends\n")
+    assert blocks.run_key("* header\n", "* cells\n", body) != before
