@@ -8,28 +8,28 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists test sim-typ corners trim-search trim-logic trim-flow datasheet column-lvs model-check clean
+.PHONY: all netlists layout extract test sim-typ corners trim-search trim-logic trim-flow datasheet column-lvs model-check clean
 
 CORNER ?= tt
 CONFIG := signoff/newel_sram.toml
 RTL := rtl/newel_sram_model.sv rtl/trim_search.sv
 
-all: netlists
+all: netlists layout extract
 
 # Unit tests and the whole build
-test: netlists
+test: netlists layout extract
 	python3 -m pytest -q tests
 
 # The macro bench at typical
-sim-typ: netlists
+sim-typ: netlists layout extract
 	signoff sim $(CONFIG) macro --corner tt
 
 # Every row at every corner, with mismatch
-corners: netlists
+corners: netlists layout extract
 	signoff run $(CONFIG)
 
 # Trim search on the model of one corner, from that corner's own block runs
-trim-search: netlists
+trim-search: netlists layout extract
 	signoff sim $(CONFIG) trim_search --corner $(CORNER)
 
 # Self-checking bench of the trim search around the model
@@ -51,13 +51,39 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # README results and datasheet plots from the last whole sign-off run, made first if there is none
-datasheet: netlists
+datasheet: netlists layout extract
 	@test -f build/signoff/newel_sram/report.json || $(MAKE) corners
 	python3 -m newel.datasheet --run build/signoff/newel_sram
+	for cell in column replica; do \
+	    klayout -zz -r layout/picture.py -rd gds=build/layout/$$cell.gds -rd png=doc/figures/$${cell}_layout.png || exit 1; \
+	done
 
-# These need the drawn column, which is listed in signoff/pending
-column-lvs model-check:
-	@echo "$@: the drawn column does not exist yet (see signoff/pending)"; exit 1
+# Draw the column and the replica from the layout script
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/column.gds build/layout/replica.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/core.tcl </dev/null
+	@for cell in column replica; do \
+	    test -s build/layout/$$cell.gds || { echo "layout: Magic wrote no build/layout/$$cell.gds"; exit 1; }; \
+	done
+
+# Extract the drawn cells through signoff, then ground their smallest coupling capacitors for the macro's benches
+extract: netlists layout
+	signoff extract signoff/column.toml column
+	signoff extract signoff/replica.toml replica
+	@mkdir -p build/reduced
+	python3 -m newel.extraction build/extracted/column.spice build/reduced/column.spice
+	python3 -m newel.extraction build/extracted/replica.spice build/reduced/replica.spice
+
+# Sign off the drawn column (DRC, LVS, extraction, read row); fail on anything but a pass
+column-lvs: netlists layout
+	@signoff run signoff/column.toml | tee build/layout/column-signoff.log
+	@verdict="$$(tail -n 1 build/layout/column-signoff.log)"; echo "column-lvs: $$verdict"; \
+	case "$$verdict" in "SIGNOFF PASS"*) ;; *) exit 1 ;; esac
+
+# Not built yet; listed in signoff/pending
+model-check:
+	@echo "$@: not built yet (see model_check in signoff/pending)"; exit 1
 
 clean:
 	rm -rf build

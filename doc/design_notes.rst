@@ -272,6 +272,42 @@ The replica bitline ran on far past its trip.
    1.2 uA, vdda 0.6 uA and the decoder 0.2 uA. The replica's load, three to five times the plan's 300 to
    500 fF, and its refresh lines are the levers left. Listed in signoff/pending.
 
+Layout
+------
+
+Neighbouring replica group lines coupled their delays.
+   The replica's group word lines first ran at minimum metal 3 pitch in the bus beside each column of replica
+   cells. On the extracted replica the code steps then reached 1.382 at tt and 1.411 at ff (replica alone),
+   because each group line coupled 7 to 8 fF to its neighbours, so a line's delay hung on whether they rose
+   with it. vss shields between the lines over-corrected, and the smallest step fell to 1.156 at ff. The group
+   lines now stand 1.3 um apart with no shield, and signoff run signoff/replica.toml (extracted replica)
+   gives steps of 1.221 to 1.299 at tt, ss and ff.
+
+The extracted column made each whole-macro time point cost 56 % more.
+   signoff's extraction of the column holds 953 capacitors, 680 of them between two signal nets, and the
+   macro holds 16 columns. The first 12 cycles of the ff sample 1 die deck took 157 CPU seconds with the
+   schematic column and its estimated loads, and 245 s with the extracted column, in the same number of
+   Newton iterations (13,967 and 13,895), so the cost is in each iteration and not in the step. With every
+   coupling capacitor under 0.5 fF grounded on both of its nets, the run took 183 s, and with all of them
+   grounded 174 s (hand runs, one at a time). The macro's benches therefore simulate the extraction reduced
+   by newel/extraction.py, which grounds the coupling capacitors under 0.5 fF and keeps every capacitor to a
+   supply and every coupling of 0.5 fF or more (bitline to bitline 5.8 fF, neighbouring word lines 1.2 fF,
+   the replica's group lines). Each net keeps its whole capacitance. The sense timing bench at ff gave code
+   steps of 1.2217 to 1.3015 on the full extraction and 1.2246 to 1.3035 on the reduced one. The column's and
+   the replica's own configurations keep signoff's full extraction.
+
+The column is as wide as its kit flops.
+   The write driver's dfxbp_1 and nor2_2 with their taps make the column 11.96 um wide, against the bitcell's
+   3.45 um, so 16 columns span 191 um where their cells need 55 um. Each column runs its word lines across
+   its whole width, so that columns abut. Placing the flops of neighbouring columns in staggered rows would
+   bring the pitch down, and is not done yet.
+
+The bitcell shares only its bitline contact rows.
+   The cell is drawn with its two inverters stacked, 3.45 by 3.025 um, and mirrored rows share the read and
+   write bitline contacts. The vss and supply contacts are not shared, because the replica cell takes
+   M2's source on vdd and the dummy cell its supply on vss, and a shared supply row would fix the dummy's
+   orientation in a replica column of odd height. Listed in signoff/pending as bitcell_sharing.
+
 Crossings
 ---------
 

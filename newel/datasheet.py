@@ -13,9 +13,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 START = "<!-- results: written by newel/datasheet.py from a signoff run; edit the script, not the table -->"
 END = "<!-- end of results -->"
-SOURCES = {"macro": "transistors (schematic), model for trim", "trim_logic": "model", "trim_flow": "routed netlist",
-           "cell_margins": "transistors (schematic)", "sense_timing": "transistors (schematic)", "retention": "transistors (schematic)",
-           "round_trip": "transistors (schematic), model for trim"}
+SOURCES = {"macro": "transistors (extracted column and replica), model for trim", "trim_logic": "model",
+           "trim_flow": "routed netlist", "cell_margins": "transistors (schematic)",
+           "sense_timing": "transistors (extracted replica)", "retention": "transistors (extracted column)",
+           "round_trip": "transistors (extracted column and replica), model for trim"}
 
 
 def load_rows(run):

@@ -7,7 +7,8 @@ from dataclasses import dataclass
 import numpy
 
 from newel.blocks import Setting, kept_code
-from newel.transient import BITS, PERIOD, WORDS, Plan, crossing, figure, measure, pattern, simulate
+from newel.transient import (BITS, PERIOD, WORDS, Plan, column_net, crossing, figure, flat_column, measure, pattern,
+                             simulate)
 
 VDDA_RAMP = 500e-9
 VDDA_HOLD = 1e-6
@@ -70,9 +71,9 @@ def round_trip(code, vdd, vret):
     return Trip(plan, data, rise, release)
 
 
-def high_nodes(data):
+def high_nodes(data, flat):
     """The storage node that holds vdda in each cell: QB where the cell holds 1, Q where it holds 0."""
-    return [f"xsram.xarray.xcol{bit}.xcell{word}.{'qb' if value >> bit & 1 else 'q'}"
+    return [column_net(flat, bit, f"xcell{word}", "qb" if value >> bit & 1 else "q")
             for word, value in enumerate(data) for bit in range(BITS)]
 
 
@@ -145,7 +146,7 @@ def run():
 
     # Simulate the round trip
     trip = round_trip(code, vdd, vret)
-    nodes = high_nodes(trip.data)
+    nodes = high_nodes(trip.data, flat_column(setting.netlist))
     progress(f"{len(trip.plan.cycles)} cycles of which {trip.clocked} clocked, "
              f"vdda at {vret} V for {VDDA_HOLD * 1e9:.0f} ns between {VDDA_RAMP * 1e9:.0f} ns ramps")
     vectors, _, seconds = simulate(trip.plan, "round_trip", setting.folder, setting.header_path, setting.netlist,

@@ -79,6 +79,26 @@ def add_pattern(plan, code):
     return reads
 
 
+# Nets inside a column
+
+def flat_column(netlist):
+    """Whether the netlist's column is flat, as extracted from its layout, where x1/n is named x1_n."""
+    text = Path(netlist).read_text(errors="replace")
+    body = re.search(r"(?ims)^\.subckt\s+column\s.*?^\.ends", text)
+    if body is None:
+        raise RuntimeError(f"{netlist} holds no column subcircuit")
+    return re.search(r"(?im)^x\S*\s.*\ssense_stage\s*$", body[0]) is None
+
+
+def column_net(flat, bit, instance, net):
+    """A net of one of a column's instances, named as the netlist's column names it."""
+    return f"xsram.xarray.xcol{bit}.{instance}{'_' if flat else '.'}{net}"
+
+
+def sense_node(flat, bit):
+    return column_net(flat, bit, "xsense", "sense")
+
+
 # Stimulus
 
 def volts(level):
@@ -128,8 +148,9 @@ def vdda_source(plan):
 def deck(plan, header, netlist, raw, title, saves=()):
     pins = " ".join(["clk ce we addr0 addr1 addr2 addr3", *(f"din{j}" for j in range(BITS)), *(f"dout{j}" for j in range(BITS)),
                      "trim0 trim1 trim2 ret vdd vdda 0"])
+    flat = flat_column(netlist)
     saved = ["clk", "xsram.sae", *(f"xsram.rwl{k}" for k in range(WORDS)), *(f"dout{j}" for j in range(BITS)),
-             *(f"xsram.xarray.xcol{j}.xsense.sense" for j in range(BITS)), *saves]
+             *(sense_node(flat, j) for j in range(BITS)), *saves]
     lines = [f"* {title}",
              f'.include "{header}"',
              f'.include "{netlist}"',
@@ -259,6 +280,7 @@ class Read:
 def measure(plan, vectors, vdd):
     """Every read of the plan: the word read, and the edges that the model takes."""
     time, half = vectors["time"], vdd / 2
+    flat = f"v({sense_node(True, 0)})" in vectors
     reads, previous = [], None
     for index, cycle in enumerate(plan.cycles):
         if not (cycle.ce and not cycle.we):
@@ -273,7 +295,7 @@ def measure(plan, vectors, vdd):
             if numpy.interp(sample, time, vectors[f"v(dout{bit})"]) > half:
                 read.value |= 1 << bit
             if read.expected >> bit & 1 and read.rwl is not None:
-                node = vectors[f"v(xsram.xarray.xcol{bit}.xsense.sense)"]
+                node = vectors[f"v({sense_node(flat, bit)})"]
                 sensed = crossing(time, node, half, read.rwl, window)
                 read.development[bit] = NEVER_PS * 1e-12 if sensed is None else sensed - read.rwl
                 # the sense node falls back once the precharge returns at SAE

@@ -30,7 +30,4 @@ xprecharge pre_b park rbl vdd vss precharge
 xwrite din clk park wbl vdd vss write_driver
 xsense rbl sae dout vdd vss sense_stage
 
-* bitline wire estimates, 48 um of met1 at 0.2 fF/um with both neighbours
-crbl rbl vss 10f
-cwbl wbl vss 10f
 .ends column

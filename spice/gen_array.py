@@ -6,8 +6,9 @@ from pathlib import Path
 
 COLUMNS = 16
 ROWS = 16
-# Word line wire over 16 cells and the driver span, about 75 um at 0.16 fF/um
-WORD_LINE_WIRE = "12f"
+# Word line wire from the row driver to the first column, about 10 um at 0.16 fF/um. The
+# extracted columns carry the rest, because each column runs its word lines across its width.
+DRIVER_SPAN_WIRE = "2f"
 
 
 def wrap(words, per_line=12):
@@ -36,9 +37,9 @@ def array_text():
     lines.append("")
 
     # word line wire estimates
-    lines.append("* word line wire estimates")
+    lines.append("* word line wire estimates, row driver to the first column")
     for net in row_nets:
-        lines.append(f"c{net} {net} vss {WORD_LINE_WIRE}")
+        lines.append(f"c{net} {net} vss {DRIVER_SPAN_WIRE}")
     lines.append(".ends array")
     return "\n".join(lines) + "\n"
 

@@ -1,8 +1,6 @@
 * newel-sram macro
 
-.include column.spice
 .include array.spice
-.include replica.spice
 
 .subckt newel_sram clk ce we addr0 addr1 addr2 addr3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11

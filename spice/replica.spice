@@ -1,5 +1,17 @@
 * Replica column
 
+* Dummy cell at each end of a replica column
+* Every terminal sits on vss but the read device's drain on rbl, and the pfets' well on vdd.
+.subckt dummy_cell rbl vdd vss
+xm1 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xm2 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xm3 vss vss vss vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xm4 vss vss vss vdd sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xm5 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xm6 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xm7 rbl vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+.ends dummy_cell
+
 .subckt replica rder wre trim0 trim1 trim2 pre_b park sae rde vdd vss
 
 * replica read stop
@@ -10,15 +22,6 @@ xstop sae rder vss vss vdd vdd rder_open sky130_fd_sc_hd__nor2b_2
 
 * group word lines
 xtrim trim0 trim1 trim2 rder_open g0 g1 g2 g3 g4 g5 g6 g7 vdd vss trim_decoder
-* each group line runs the height of the column, about 30 um of metal (estimate)
-cg0 g0 vss 5f
-cg1 g1 vss 5f
-cg2 g2 vss 5f
-cg3 g3 vss 5f
-cg4 g4 vss 5f
-cg5 g5 vss 5f
-cg6 g6 vss 5f
-cg7 g7 vss 5f
 
 * replica cells, 8 2 3 3 4 5 6 8 per group
 * Codes 0 to 7 enable 39, 31, 25, 20, 16, 13, 10 and 8 cells. No two adjacent raw steps multiply to more
@@ -65,13 +68,17 @@ xcell36 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell37 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
 xcell38 rbl g7 refresh_wwl refresh_lcl vdd vss replica_cell
 
+* dummy rows, one at each end of both columns
+xdummy0 rbl vdd vss dummy_cell
+xdummy1 rbl vdd vss dummy_cell
+xdummy2 rbl vdd vss dummy_cell
+xdummy3 rbl vdd vss dummy_cell
+
 * bitline load
 * One 20.8 x 20.8 um plate (about 0.87 pF) puts code 0 at 0.47 (ff) to 0.90 (ss) of the median read path's
 * development and lets the trim keep codes 4 to 6 at the five corners, with a code to spare above. The
 * bitline runs on past its trip in every read, so the charge of a read follows this plate.
 xload1 rbl vss sky130_fd_pr__cap_mim_m3_1 W=20.8 L=20.8 MF=1 m=1
-* bitline wire, about 30 um of metal (estimate)
-crbl rbl vss 5f
 
 * precharge and park
 * Four precharge cells restore the bitline to 95 % of vdd in 4.3 ns at ss after a code 7 read.
@@ -92,7 +99,8 @@ xsae trip vss vss vdd vdd sae sky130_fd_sc_hd__buf_4
 * group lines by that lag plus the SAE buffer delay, or the code steps fall below 1.2. The word line lead copies
 * the NAND stage of a group gate, the trip inverter and a buffer (clkbuf_4, which centres the steps at ff and sf).
 * Its pull-up is a minimum-length standard pfet in place of the trip inverter's low-threshold one. That takes
-* about 17 ps off the word line lead at every corner, which keeps the first code step below 1.33 at ff.
+* about 17 ps off the word line lead at every corner, which kept the first code step below 1.33 at ff on the
+* schematic with estimated wire loads (sense_timing, CI run of commit d6fe985).
 xlead_gate rder_open vdd vss vss vdd vdd lead_b sky130_fd_sc_hd__nand2_1
 xlead_p lead lead_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xlead_n lead lead_b vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -102,8 +110,5 @@ xlead_buffer lead vss vss vdd vdd rde sky130_fd_sc_hd__clkbuf_4
 * LCL is driven from the refresh WWL itself, so it rises only after WWL has fallen.
 xrefresh_wwl wre vss vss vdd vdd refresh_wwl sky130_fd_sc_hd__buf_4
 xrefresh_lcl refresh_wwl vss vss vdd vdd refresh_lcl sky130_fd_sc_hd__inv_2
-* both lines reach 39 cells in 10 rows, about 125 um of metal each (estimate)
-crefresh_wwl refresh_wwl vss 19f
-crefresh_lcl refresh_lcl vss 19f
 
 .ends replica

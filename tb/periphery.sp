@@ -1,7 +1,6 @@
 * Periphery timing of a read
 * typed out by tb/gen_periphery.py
 
-.include ../spice/replica.spice
 
 .param vdd=1.8
 * Gear and 1 fC for the flops, as in the macro bench. A truncation error factor of 15 let the control's

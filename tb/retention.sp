@@ -1,7 +1,6 @@
 * newel-sram array leakage in retention
 
 .include ../spice/array.spice
-.include ../spice/column.spice
 
 * supplies
 * The array supply holds vdd while the pattern is written, then falls to vret.
@@ -96,10 +95,11 @@ set num_threads=1
 option numdgt=7
 
 * save the array supply and every cell's write node
+* The column is the extracted one, flat inside, so a cell's node x is named xcellN_x.
 save v(vdda) i(varray)
 foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    save v(xarray.xcol{$column}.xcell{$row}.x)
+    save v(xarray.xcol{$column}.xcell{$row}_x)
   end
 end
 
@@ -122,7 +122,7 @@ foreach pattern 0 1
   set wrong = 0
   foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      let node = v(xarray.xcol{$column}.xcell{$row}.x)[$last]
+      let node = v(xarray.xcol{$column}.xcell{$row}_x)[$last]
       let miss = $wrong + ((node gt $half) ne $pattern)
       set wrong = "$&miss"
     end

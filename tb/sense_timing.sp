@@ -1,6 +1,5 @@
 * Sense timing over the trim codes
 
-.include ../spice/replica.spice
 
 .param vdd=1.8
 .param code=0

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from newel import blocks
+from newel import blocks, transient
 from newel.macro import ALL_ONES, CYCLE_LIMIT, die_plan, sense_ratio
 from newel.model import read_die
 from newel.transient import NEVER_PS, Read, capture_windows
@@ -259,3 +259,41 @@ def test_run_key_follows_the_project_files_that_a_deck_includes(tmp_path, monkey
     before = blocks.run_key("* header\n", "* cells\n", body)
     included.write_text(".subckt replica\nc1 a b 2p\n.ends\n")
     assert blocks.run_key("* header\n", "* cells\n", body) != before
+
+
+# Column nets
+
+SCHEMATIC_COLUMN = """.subckt column din clk pre_b park sae dout vdd vdda vss
+xcell0 wbl rbl wwl0 rwl0 lcl0 vdda vss bitcell
+xsense rbl sae dout vdd vss sense_stage
+.ends column
+"""
+FLAT_COLUMN = """.subckt column din clk pre_b park sae dout vdd vdda vss
+X0 vss xcell0_x xcell0_q vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+X1 xsense_sense rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
+Cw0 rbl vss 1e-15
+.ends
+"""
+
+
+def test_a_schematic_column_is_hierarchical(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bitcell wbl rbl wwl rwl lcl vdda vss\n.ends\n" + SCHEMATIC_COLUMN)
+    flat = transient.flat_column(netlist)
+    assert not flat
+    assert transient.sense_node(flat, 3) == "xsram.xarray.xcol3.xsense.sense"
+
+
+def test_an_extracted_column_is_flat(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FLAT_COLUMN + SCHEMATIC_COLUMN.replace("column", "other"))
+    flat = transient.flat_column(netlist)
+    assert flat
+    assert transient.sense_node(flat, 15) == "xsram.xarray.xcol15.xsense_sense"
+
+
+def test_a_netlist_without_a_column_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bitcell wbl rbl wwl rwl lcl vdda vss\n.ends\n")
+    with pytest.raises(RuntimeError, match="no column"):
+        transient.flat_column(netlist)

@@ -116,8 +116,15 @@ def test_plan_stops_the_clock_through_the_vdda_excursion():
 
 
 def test_high_nodes_follow_the_stored_bit():
-    nodes = high_nodes(pattern(0))
+    nodes = high_nodes(pattern(0), flat=False)
     assert len(nodes) == 256
     # word 0 bit 0 holds 0 and word 0 bit 1 holds 1 in the checkerboard
     assert nodes[0] == "xsram.xarray.xcol0.xcell0.q"
     assert nodes[1] == "xsram.xarray.xcol1.xcell0.qb"
+
+
+def test_high_nodes_of_an_extracted_column_are_flat():
+    nodes = high_nodes(pattern(1), flat=True)
+    assert nodes[0] == "xsram.xarray.xcol0.xcell0_qb"
+    assert nodes[17] == "xsram.xarray.xcol1.xcell1_qb"
+    assert nodes[16] == "xsram.xarray.xcol0.xcell1_q"

@@ -1,0 +1,89 @@
+"""Extracted netlist reduction"""
+
+import argparse
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+# Coupling capacitors under this value are grounded on both of their nets
+COUPLING_FLOOR = 0.5e-15
+SUPPLIES = ("vss", "vdd", "vdda")
+GROUND = "vss"
+
+
+def value(text):
+    """A SPICE capacitance in farads, with or without a scale suffix."""
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?\d+)?)([afpnu]?)f?", text.lower())
+    if match is None:
+        raise ValueError(f"capacitance {text!r} is not a number")
+    return float(match[1]) * scales.get(match[2], 1.0)
+
+
+def reduce_netlist(text, floor=COUPLING_FLOOR, supplies=SUPPLIES, ground=GROUND):
+    """The netlist with each coupling capacitor under floor moved to ground on both of its nets.
+
+    Capacitors to a supply and coupling capacitors of floor or more are kept as they are, and every
+    net keeps its whole capacitance. Returns the text and the counts of kept and grounded capacitors.
+    """
+    lines = text.split("\n")
+    if not any(re.match(r"(?i)\.subckt\s", line) for line in lines):
+        raise ValueError("the netlist holds no subcircuit")
+    output, grounded, kept, moved, inside = [], defaultdict(float), 0, 0, False
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if inside:
+                raise ValueError(f"line {number}: a subcircuit opens inside another")
+            inside = True
+        elif words and words[0].lower() == ".ends":
+            for index, (net, farads) in enumerate(sorted(grounded.items())):
+                output.append(f"Cground{index} {net} {ground} {farads:.6g}")
+            grounded.clear()
+            inside = False
+        elif words and words[0][0] in "cC":
+            if len(words) != 4:
+                raise ValueError(f"line {number}: a capacitor needs two nets and a value: {line!r}")
+            _, first, second, farads = words[0], words[1], words[2], value(words[3])
+            if farads < 0:
+                raise ValueError(f"line {number}: negative capacitance {words[3]}")
+            if first in supplies or second in supplies or farads >= floor:
+                kept += 1
+            else:
+                grounded[first] += farads
+                grounded[second] += farads
+                moved += 1
+                continue
+        output.append(line)
+    if inside:
+        raise ValueError("the last subcircuit has no .ends")
+    return "\n".join(output), kept, moved
+
+
+def total_capacitance(text):
+    """Every capacitor's value added up, in farads."""
+    return sum(value(line.split()[3]) for line in text.split("\n") if line[:1] and line[0] in "cC" and len(line.split()) == 4)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("source", type=Path)
+    parser.add_argument("target", type=Path)
+    arguments = parser.parse_args()
+    try:
+        text = arguments.source.read_text()
+        reduced, kept, moved = reduce_netlist(text)
+    except (OSError, ValueError) as error:
+        print(f"extraction: {arguments.source}: {error}", file=sys.stderr)
+        return 1
+    header = (f"* reduced by newel/extraction.py from {arguments.source.name}: coupling capacitors under "
+              f"{COUPLING_FLOOR * 1e15:g} fF grounded on both nets\n")
+    arguments.target.write_text(header + reduced)
+    print(f"extraction: {arguments.target}: {kept} capacitors kept, {moved} coupling capacitors grounded, "
+          f"{total_capacitance(text) * 1e15:.1f} fF of capacitors before and {total_capacitance(reduced) * 1e15:.1f} fF after")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
