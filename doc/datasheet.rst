@@ -111,5 +111,25 @@ Program the kept code on the trim pins of the die in the application. The trim s
 Electrical characteristics
 --------------------------
 
-The table of results, with the run that made each figure, is in the README. Figures from the
-transistor benches are from schematic netlists until the column is drawn and extracted.
+The table of results, with the run that made each figure, is in the README. The macro, sense timing,
+retention and round trip benches simulate the drawn column and replica as extracted from their layout
+(capacitance only, with coupling capacitors under 0.5 fF grounded on both nets). The cell margins come from
+the bitcell's schematic.
+
+Layout
+------
+
+The column and the replica are drawn by one Magic script (layout/core.tcl) and pass the kit's DRC and an
+LVS match in their own sign-off configurations. The bitcell is 3.45 by 3.025 um. The column (11.96 by
+58.5 um) stacks its 16 cells above three rows of periphery: the write driver, the output flop, and the
+precharge, park and sense devices. Its word lines run across its whole width on metal 2, so columns abut,
+and its other ports are at its bottom edge. The replica (48.7 by 81.3 um) holds its 39 cells in two
+columns with a dummy row at each end, the bitline load (one 20.8 by 20.8 um MIM capacitor), the trip and
+lead devices, and a row of kit cells for the trim gating, read stop, SAE buffer and refresh drivers. Its
+ports are on its left edge.
+
+.. image:: figures/column_layout.png
+   :width: 20%
+
+.. image:: figures/replica_layout.png
+   :width: 50%

@@ -61,6 +61,42 @@ def reduce_netlist(text, floor=COUPLING_FLOOR, supplies=SUPPLIES, ground=GROUND)
     return "\n".join(output), kept, moved
 
 
+# Wire of the extracted column that the block decks stand in for, fF: the read bitline, each word line over
+# 16 columns and 2 fF from its row driver, and each control line over 16 columns and 12 fF at the top level.
+# Typed from make extract on the drawn column; the tests hold them to the extraction at hand within 5 %.
+COLUMN_WIRE_FF = {"rbl": 18, "rwl": 35, "wwl": 46, "lcl": 36, "sae": 31, "clk": 25, "pre_b": 32, "park": 44}
+ROW_DRIVER_SPAN_FF = 2
+TOP_LEVEL_FF = 12
+
+
+def net_capacitance(text, subcircuit="column"):
+    """The capacitance on each net of one subcircuit of an extracted netlist, every capacitor to ground or not."""
+    body = re.search(rf"(?ims)^\.subckt\s+{subcircuit}\s.*?^\.ends", text)
+    if body is None:
+        raise ValueError(f"the netlist holds no {subcircuit} subcircuit")
+    nets = defaultdict(float)
+    for line in body[0].split("\n"):
+        words = line.split()
+        if words and words[0][0] in "cC":
+            if len(words) != 4:
+                raise ValueError(f"a capacitor needs two nets and a value: {line!r}")
+            for net in words[1:3]:
+                nets[net] += value(words[3])
+    return nets
+
+
+def column_wire(text):
+    """The block decks' wire loads, fF, from an extracted column netlist."""
+    nets = net_capacitance(text)
+    loads = {"rbl": nets["rbl"] * 1e15}
+    for line in ("rwl", "wwl", "lcl"):
+        rows = [nets[f"{line}{row}"] for row in range(16)]
+        loads[line] = 16 * sum(rows) / len(rows) * 1e15 + ROW_DRIVER_SPAN_FF
+    for line in ("sae", "clk", "pre_b", "park"):
+        loads[line] = 16 * nets[line] * 1e15 + TOP_LEVEL_FF
+    return loads
+
+
 def total_capacitance(text):
     """Every capacitor's value added up, in farads."""
     return sum(value(line.split()[3]) for line in text.split("\n") if line[:1] and line[0] in "cC" and len(line.split()) == 4)

@@ -23,21 +23,21 @@ xrde_drive rde_source 0 0 vbench vbench rde sky130_fd_sc_hd__buf_2
 xpre_drive pre_source 0 0 vbench vbench pre_b sky130_fd_sc_hd__buf_4
 xdata_drive data_source 0 0 vbench vbench wbl sky130_fd_sc_hd__buf_4
 
-* SAE buffer as in the replica, loaded by 15 more flop clocks and 80 um of wire (estimate)
+* SAE buffer as in the replica, loaded by 15 more flop clocks (estimate) and the wire of 16 extracted columns
 xsae_drive sae_source 0 0 vdd vdd sae sky130_fd_sc_hd__buf_4
-csae sae 0 40f
+csae sae 0 58f
 
-* row and its 16 cells' word line load (estimate)
+* row, its word line wire over 16 extracted columns and 15 more cells (estimate)
 xrow sel rde wre rwl wwl lcl vdd vdda 0 wl_driver
-crwl rwl 0 22f
-cwwl wwl 0 22f
-clcl lcl 0 22f
+crwl rwl 0 45f
+cwwl wwl 0 64f
+clcl lcl 0 44f
 
-* one read path with its sense stage, 15 fF of bitline (estimate) and a kit buffer on dout
+* one read path with its sense stage, the extracted bitline wire and 5 fF of idle junctions (estimate), and a kit buffer on dout
 xcell wbl rbl wwl rwl lcl vdda 0 bitcell
 xpre pre_b park rbl vdd 0 precharge
 xsense rbl sae dout vdd 0 sense_stage
-crbl rbl 0 15f
+crbl rbl 0 23f
 xnext dout 0 0 vbench vbench next sky130_fd_sc_hd__buf_1
 cdout dout 0 10f
 .nodeset v(xcell.x)=0 v(xcell.q)={vdd} v(xcell.qb)=0

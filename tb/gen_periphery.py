@@ -4,6 +4,9 @@
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from newel.extraction import COLUMN_WIRE_FF as WIRE  # noqa: E402
+
 ROWS = 16
 BITS = 16
 ROW = 5
@@ -59,23 +62,24 @@ def deck_text():
               f"xcontrol {CONTROL} control",
               "xdecoder ra0 ra1 ra2 ra3 " + " ".join(f"sel{row}" for row in range(ROWS)) + " vdd 0 row_decoder"]
     lines += [f"xrow{row} sel{row} rde wre rwl{row} wwl{row} lcl{row} vdd vdda 0 wl_driver" for row in range(ROWS)]
-    lines += ["* idle rows as lumped loads of 16 cells and wire, the accessed row with its own cells and 12 fF (estimates)"]
+    lines += ["* word line wire of 16 extracted columns, and on idle rows their 16 cells as lumped loads (estimate)"]
     for row in range(ROWS):
-        wire = (12, 12, 12) if row == ROW else (22, 30, 20)
+        cells = (0, 0, 0) if row == ROW else (10, 18, 8)
+        wire = [WIRE[line] + load for line, load in zip(("rwl", "wwl", "lcl"), cells)]
         lines += [f"crwl{row} rwl{row} 0 {wire[0]}f", f"cwwl{row} wwl{row} 0 {wire[1]}f", f"clcl{row} lcl{row} 0 {wire[2]}f"]
-    lines += ["* control wire estimates, as at the top level",
-              "cclk clk 0 12f", "cpre_b pre_b 0 12f", "cpark park 0 12f", "csae sae 0 12f", "crde rde 0 8f", "cwre wre 0 8f", ""]
+    lines += ["* control wire of 16 extracted columns and the top level",
+              *(f"c{line} {line} 0 {WIRE[line]}f" for line in ("clk", "pre_b", "park", "sae")), "crde rde 0 8f", "cwre wre 0 8f", ""]
 
     # replica and read paths
     lines += ["* replica",
               "xreplica rder rfe trim0 trim1 trim2 pre_b park sae rde vdd 0 replica", "",
-              "* accessed cells, each on its own bitline with 15 fF of wire and idle junctions (estimate)",
+              "* accessed cells, each on its own bitline with the extracted column's wire and 5 fF of idle junctions (estimate)",
               "xdata_drive data 0 0 vbench vbench wbl sky130_fd_sc_hd__buf_4"]
     for bit in range(BITS):
         lines += [f"xcell{bit} wbl rbl{bit} wwl{ROW} rwl{ROW} lcl{ROW} vdda 0 bitcell",
                   f"xpre{bit} pre_b park rbl{bit} vdd 0 precharge",
                   f"xsense{bit} rbl{bit} sae dout{bit} vdd 0 sense_stage",
-                  f"crbl{bit} rbl{bit} 0 15f",
+                  f"crbl{bit} rbl{bit} 0 {WIRE['rbl'] + 5}f",
                   f"xnext{bit} dout{bit} 0 0 vbench vbench next{bit} sky130_fd_sc_hd__buf_1",
                   f"cdout{bit} dout{bit} 0 10f"]
     lines.append("")

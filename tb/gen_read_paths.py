@@ -4,6 +4,9 @@
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from newel.extraction import COLUMN_WIRE_FF as WIRE  # noqa: E402
+
 ROWS = 4
 COLUMNS = 16
 PATHS = ROWS * COLUMNS
@@ -39,21 +42,21 @@ def deck_text():
               "rpark park 0 1k", ""]
 
     # drivers and rows
-    lines.append("* row drivers and word line wire, about 75 um at 0.16 fF/um (estimate)")
+    lines.append("* row drivers and the word line wire of 16 extracted columns")
     for row in range(ROWS):
         lines += [f"xwre_drive{row} wre_source 0 0 vbench vbench wre{row} sky130_fd_sc_hd__buf_2",
                   f"xrde_drive{row} rde_source 0 0 vbench vbench rde{row} sky130_fd_sc_hd__buf_2",
                   f"xpre_drive{row} pre_source 0 0 vbench vbench pre_b{row} sky130_fd_sc_hd__buf_4",
                   f"xdata_drive{row} data_source 0 0 vbench vbench wbl{row} sky130_fd_sc_hd__buf_4",
                   f"xrow{row} sel rde{row} wre{row} rwl{row} wwl{row} lcl{row} vdd vdda 0 wl_driver",
-                  f"crwl{row} rwl{row} 0 12f", f"cwwl{row} wwl{row} 0 12f", f"clcl{row} lcl{row} 0 12f"]
+                  f"crwl{row} rwl{row} 0 {WIRE['rwl']}f", f"cwwl{row} wwl{row} 0 {WIRE['wwl']}f", f"clcl{row} lcl{row} 0 {WIRE['lcl']}f"]
     lines.append("")
 
     # paths
     lines += ["* paths: cell, read bitline, precharge and the sense stage's skewed inverter",
               "* The 15 idle cells of a column load each bitline through their read devices, which stand here",
               "* as one device 15 read devices wide with their junctions, gate off and source on a stored 0.",
-              "* Each bitline also carries 10 fF of wire (estimate). Each sense node drives the input inverter of",
+              "* Each bitline also carries the extracted column's bitline wire. Each sense node drives the input inverter of",
               "* the output flop, which loads it as the whole flop does, within 0.3 % of the development at fs."]
     for path in range(PATHS):
         row = path // COLUMNS
@@ -62,7 +65,7 @@ def deck_text():
                   f"xsp{path} sense{path} rbl{path} vdd vdd sky130_fd_pr__pfet_01v8_lvt {SENSE_P} nf=1 {JUNCTIONS}",
                   f"xsn{path} sense{path} rbl{path} 0 0 sky130_fd_pr__nfet_01v8 {SENSE_N} nf=1 {JUNCTIONS}",
                   f"xidle{path} rbl{path} 0 vdda 0 sky130_fd_pr__nfet_01v8 {IDLE}",
-                  f"crbl{path} rbl{path} 0 10f",
+                  f"crbl{path} rbl{path} 0 {WIRE['rbl']}f",
                   f"xfp{path} flop{path} sense{path} vdd vdd sky130_fd_pr__pfet_01v8_hvt {FLOP_INPUT} nf=1 {JUNCTIONS}",
                   f"xfn{path} flop{path} sense{path} 0 0 sky130_fd_pr__nfet_01v8 {FLOP_INPUT} nf=1 {JUNCTIONS}"]
     lines.append("")

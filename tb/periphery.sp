@@ -1,6 +1,7 @@
 * Periphery timing of a read
 * typed out by tb/gen_periphery.py
 
+.include ../spice/replica.spice
 
 .param vdd=1.8
 * Gear and 1 fC for the flops, as in the macro bench. A truncation error factor of 15 let the control's
@@ -51,162 +52,162 @@ xrow12 sel12 rde wre rwl12 wwl12 lcl12 vdd vdda 0 wl_driver
 xrow13 sel13 rde wre rwl13 wwl13 lcl13 vdd vdda 0 wl_driver
 xrow14 sel14 rde wre rwl14 wwl14 lcl14 vdd vdda 0 wl_driver
 xrow15 sel15 rde wre rwl15 wwl15 lcl15 vdd vdda 0 wl_driver
-* idle rows as lumped loads of 16 cells and wire, the accessed row with its own cells and 12 fF (estimates)
-crwl0 rwl0 0 22f
-cwwl0 wwl0 0 30f
-clcl0 lcl0 0 20f
-crwl1 rwl1 0 22f
-cwwl1 wwl1 0 30f
-clcl1 lcl1 0 20f
-crwl2 rwl2 0 22f
-cwwl2 wwl2 0 30f
-clcl2 lcl2 0 20f
-crwl3 rwl3 0 22f
-cwwl3 wwl3 0 30f
-clcl3 lcl3 0 20f
-crwl4 rwl4 0 22f
-cwwl4 wwl4 0 30f
-clcl4 lcl4 0 20f
-crwl5 rwl5 0 12f
-cwwl5 wwl5 0 12f
-clcl5 lcl5 0 12f
-crwl6 rwl6 0 22f
-cwwl6 wwl6 0 30f
-clcl6 lcl6 0 20f
-crwl7 rwl7 0 22f
-cwwl7 wwl7 0 30f
-clcl7 lcl7 0 20f
-crwl8 rwl8 0 22f
-cwwl8 wwl8 0 30f
-clcl8 lcl8 0 20f
-crwl9 rwl9 0 22f
-cwwl9 wwl9 0 30f
-clcl9 lcl9 0 20f
-crwl10 rwl10 0 22f
-cwwl10 wwl10 0 30f
-clcl10 lcl10 0 20f
-crwl11 rwl11 0 22f
-cwwl11 wwl11 0 30f
-clcl11 lcl11 0 20f
-crwl12 rwl12 0 22f
-cwwl12 wwl12 0 30f
-clcl12 lcl12 0 20f
-crwl13 rwl13 0 22f
-cwwl13 wwl13 0 30f
-clcl13 lcl13 0 20f
-crwl14 rwl14 0 22f
-cwwl14 wwl14 0 30f
-clcl14 lcl14 0 20f
-crwl15 rwl15 0 22f
-cwwl15 wwl15 0 30f
-clcl15 lcl15 0 20f
-* control wire estimates, as at the top level
-cclk clk 0 12f
-cpre_b pre_b 0 12f
-cpark park 0 12f
-csae sae 0 12f
+* word line wire of 16 extracted columns, and on idle rows their 16 cells as lumped loads (estimate)
+crwl0 rwl0 0 45f
+cwwl0 wwl0 0 64f
+clcl0 lcl0 0 44f
+crwl1 rwl1 0 45f
+cwwl1 wwl1 0 64f
+clcl1 lcl1 0 44f
+crwl2 rwl2 0 45f
+cwwl2 wwl2 0 64f
+clcl2 lcl2 0 44f
+crwl3 rwl3 0 45f
+cwwl3 wwl3 0 64f
+clcl3 lcl3 0 44f
+crwl4 rwl4 0 45f
+cwwl4 wwl4 0 64f
+clcl4 lcl4 0 44f
+crwl5 rwl5 0 35f
+cwwl5 wwl5 0 46f
+clcl5 lcl5 0 36f
+crwl6 rwl6 0 45f
+cwwl6 wwl6 0 64f
+clcl6 lcl6 0 44f
+crwl7 rwl7 0 45f
+cwwl7 wwl7 0 64f
+clcl7 lcl7 0 44f
+crwl8 rwl8 0 45f
+cwwl8 wwl8 0 64f
+clcl8 lcl8 0 44f
+crwl9 rwl9 0 45f
+cwwl9 wwl9 0 64f
+clcl9 lcl9 0 44f
+crwl10 rwl10 0 45f
+cwwl10 wwl10 0 64f
+clcl10 lcl10 0 44f
+crwl11 rwl11 0 45f
+cwwl11 wwl11 0 64f
+clcl11 lcl11 0 44f
+crwl12 rwl12 0 45f
+cwwl12 wwl12 0 64f
+clcl12 lcl12 0 44f
+crwl13 rwl13 0 45f
+cwwl13 wwl13 0 64f
+clcl13 lcl13 0 44f
+crwl14 rwl14 0 45f
+cwwl14 wwl14 0 64f
+clcl14 lcl14 0 44f
+crwl15 rwl15 0 45f
+cwwl15 wwl15 0 64f
+clcl15 lcl15 0 44f
+* control wire of 16 extracted columns and the top level
+cclk clk 0 25f
+cpre_b pre_b 0 32f
+cpark park 0 44f
+csae sae 0 31f
 crde rde 0 8f
 cwre wre 0 8f
 
 * replica
 xreplica rder rfe trim0 trim1 trim2 pre_b park sae rde vdd 0 replica
 
-* accessed cells, each on its own bitline with 15 fF of wire and idle junctions (estimate)
+* accessed cells, each on its own bitline with the extracted column's wire and 5 fF of idle junctions (estimate)
 xdata_drive data 0 0 vbench vbench wbl sky130_fd_sc_hd__buf_4
 xcell0 wbl rbl0 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre0 pre_b park rbl0 vdd 0 precharge
 xsense0 rbl0 sae dout0 vdd 0 sense_stage
-crbl0 rbl0 0 15f
+crbl0 rbl0 0 23f
 xnext0 dout0 0 0 vbench vbench next0 sky130_fd_sc_hd__buf_1
 cdout0 dout0 0 10f
 xcell1 wbl rbl1 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre1 pre_b park rbl1 vdd 0 precharge
 xsense1 rbl1 sae dout1 vdd 0 sense_stage
-crbl1 rbl1 0 15f
+crbl1 rbl1 0 23f
 xnext1 dout1 0 0 vbench vbench next1 sky130_fd_sc_hd__buf_1
 cdout1 dout1 0 10f
 xcell2 wbl rbl2 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre2 pre_b park rbl2 vdd 0 precharge
 xsense2 rbl2 sae dout2 vdd 0 sense_stage
-crbl2 rbl2 0 15f
+crbl2 rbl2 0 23f
 xnext2 dout2 0 0 vbench vbench next2 sky130_fd_sc_hd__buf_1
 cdout2 dout2 0 10f
 xcell3 wbl rbl3 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre3 pre_b park rbl3 vdd 0 precharge
 xsense3 rbl3 sae dout3 vdd 0 sense_stage
-crbl3 rbl3 0 15f
+crbl3 rbl3 0 23f
 xnext3 dout3 0 0 vbench vbench next3 sky130_fd_sc_hd__buf_1
 cdout3 dout3 0 10f
 xcell4 wbl rbl4 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre4 pre_b park rbl4 vdd 0 precharge
 xsense4 rbl4 sae dout4 vdd 0 sense_stage
-crbl4 rbl4 0 15f
+crbl4 rbl4 0 23f
 xnext4 dout4 0 0 vbench vbench next4 sky130_fd_sc_hd__buf_1
 cdout4 dout4 0 10f
 xcell5 wbl rbl5 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre5 pre_b park rbl5 vdd 0 precharge
 xsense5 rbl5 sae dout5 vdd 0 sense_stage
-crbl5 rbl5 0 15f
+crbl5 rbl5 0 23f
 xnext5 dout5 0 0 vbench vbench next5 sky130_fd_sc_hd__buf_1
 cdout5 dout5 0 10f
 xcell6 wbl rbl6 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre6 pre_b park rbl6 vdd 0 precharge
 xsense6 rbl6 sae dout6 vdd 0 sense_stage
-crbl6 rbl6 0 15f
+crbl6 rbl6 0 23f
 xnext6 dout6 0 0 vbench vbench next6 sky130_fd_sc_hd__buf_1
 cdout6 dout6 0 10f
 xcell7 wbl rbl7 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre7 pre_b park rbl7 vdd 0 precharge
 xsense7 rbl7 sae dout7 vdd 0 sense_stage
-crbl7 rbl7 0 15f
+crbl7 rbl7 0 23f
 xnext7 dout7 0 0 vbench vbench next7 sky130_fd_sc_hd__buf_1
 cdout7 dout7 0 10f
 xcell8 wbl rbl8 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre8 pre_b park rbl8 vdd 0 precharge
 xsense8 rbl8 sae dout8 vdd 0 sense_stage
-crbl8 rbl8 0 15f
+crbl8 rbl8 0 23f
 xnext8 dout8 0 0 vbench vbench next8 sky130_fd_sc_hd__buf_1
 cdout8 dout8 0 10f
 xcell9 wbl rbl9 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre9 pre_b park rbl9 vdd 0 precharge
 xsense9 rbl9 sae dout9 vdd 0 sense_stage
-crbl9 rbl9 0 15f
+crbl9 rbl9 0 23f
 xnext9 dout9 0 0 vbench vbench next9 sky130_fd_sc_hd__buf_1
 cdout9 dout9 0 10f
 xcell10 wbl rbl10 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre10 pre_b park rbl10 vdd 0 precharge
 xsense10 rbl10 sae dout10 vdd 0 sense_stage
-crbl10 rbl10 0 15f
+crbl10 rbl10 0 23f
 xnext10 dout10 0 0 vbench vbench next10 sky130_fd_sc_hd__buf_1
 cdout10 dout10 0 10f
 xcell11 wbl rbl11 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre11 pre_b park rbl11 vdd 0 precharge
 xsense11 rbl11 sae dout11 vdd 0 sense_stage
-crbl11 rbl11 0 15f
+crbl11 rbl11 0 23f
 xnext11 dout11 0 0 vbench vbench next11 sky130_fd_sc_hd__buf_1
 cdout11 dout11 0 10f
 xcell12 wbl rbl12 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre12 pre_b park rbl12 vdd 0 precharge
 xsense12 rbl12 sae dout12 vdd 0 sense_stage
-crbl12 rbl12 0 15f
+crbl12 rbl12 0 23f
 xnext12 dout12 0 0 vbench vbench next12 sky130_fd_sc_hd__buf_1
 cdout12 dout12 0 10f
 xcell13 wbl rbl13 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre13 pre_b park rbl13 vdd 0 precharge
 xsense13 rbl13 sae dout13 vdd 0 sense_stage
-crbl13 rbl13 0 15f
+crbl13 rbl13 0 23f
 xnext13 dout13 0 0 vbench vbench next13 sky130_fd_sc_hd__buf_1
 cdout13 dout13 0 10f
 xcell14 wbl rbl14 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre14 pre_b park rbl14 vdd 0 precharge
 xsense14 rbl14 sae dout14 vdd 0 sense_stage
-crbl14 rbl14 0 15f
+crbl14 rbl14 0 23f
 xnext14 dout14 0 0 vbench vbench next14 sky130_fd_sc_hd__buf_1
 cdout14 dout14 0 10f
 xcell15 wbl rbl15 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre15 pre_b park rbl15 vdd 0 precharge
 xsense15 rbl15 sae dout15 vdd 0 sense_stage
-crbl15 rbl15 0 15f
+crbl15 rbl15 0 23f
 xnext15 dout15 0 0 vbench vbench next15 sky130_fd_sc_hd__buf_1
 cdout15 dout15 0 10f
 

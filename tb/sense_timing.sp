@@ -40,17 +40,17 @@ xrep rder wre trim0 trim1 trim2 pre_b park sae rde vdd 0 replica
 
 * rde reaches 16 row drivers, about 50 um of metal (estimate)
 crde rde 0 8f
-* sae crosses 16 columns, about 80 um of metal (estimate)
-csae sae 0 12f
+* sae's wire over 16 extracted columns and the top level
+csae sae 0 31f
 
 * accessed row
 xrow sel rde 0 rwl wwl lcl vdd vdda 0 wl_driver
-* each word line crosses 16 columns, about 60 um of metal (estimate)
-crwl rwl 0 10f
-cwwl wwl 0 10f
-clcl lcl 0 10f
+* word line wire of 16 extracted columns and the row driver's span
+crwl rwl 0 35f
+cwwl wwl 0 46f
+clcl lcl 0 36f
 
-* idle rows, their word lines as lumped loads of 16 cells and wire (estimate)
+* idle rows, their word lines as the extracted wire and lumped loads of 16 cells (estimate)
 xidle1 unsel rde 0 rwl1 wwl1 lcl1 vdd vdda 0 wl_driver
 xidle2 unsel rde 0 rwl2 wwl2 lcl2 vdd vdda 0 wl_driver
 xidle3 unsel rde 0 rwl3 wwl3 lcl3 vdd vdda 0 wl_driver
@@ -66,51 +66,51 @@ xidle12 unsel rde 0 rwl12 wwl12 lcl12 vdd vdda 0 wl_driver
 xidle13 unsel rde 0 rwl13 wwl13 lcl13 vdd vdda 0 wl_driver
 xidle14 unsel rde 0 rwl14 wwl14 lcl14 vdd vdda 0 wl_driver
 xidle15 unsel rde 0 rwl15 wwl15 lcl15 vdd vdda 0 wl_driver
-crwl1 rwl1 0 22f
-crwl2 rwl2 0 22f
-crwl3 rwl3 0 22f
-crwl4 rwl4 0 22f
-crwl5 rwl5 0 22f
-crwl6 rwl6 0 22f
-crwl7 rwl7 0 22f
-crwl8 rwl8 0 22f
-crwl9 rwl9 0 22f
-crwl10 rwl10 0 22f
-crwl11 rwl11 0 22f
-crwl12 rwl12 0 22f
-crwl13 rwl13 0 22f
-crwl14 rwl14 0 22f
-crwl15 rwl15 0 22f
-cwwl1 wwl1 0 30f
-cwwl2 wwl2 0 30f
-cwwl3 wwl3 0 30f
-cwwl4 wwl4 0 30f
-cwwl5 wwl5 0 30f
-cwwl6 wwl6 0 30f
-cwwl7 wwl7 0 30f
-cwwl8 wwl8 0 30f
-cwwl9 wwl9 0 30f
-cwwl10 wwl10 0 30f
-cwwl11 wwl11 0 30f
-cwwl12 wwl12 0 30f
-cwwl13 wwl13 0 30f
-cwwl14 wwl14 0 30f
-cwwl15 wwl15 0 30f
-clcl1 lcl1 0 20f
-clcl2 lcl2 0 20f
-clcl3 lcl3 0 20f
-clcl4 lcl4 0 20f
-clcl5 lcl5 0 20f
-clcl6 lcl6 0 20f
-clcl7 lcl7 0 20f
-clcl8 lcl8 0 20f
-clcl9 lcl9 0 20f
-clcl10 lcl10 0 20f
-clcl11 lcl11 0 20f
-clcl12 lcl12 0 20f
-clcl13 lcl13 0 20f
-clcl14 lcl14 0 20f
-clcl15 lcl15 0 20f
+crwl1 rwl1 0 45f
+crwl2 rwl2 0 45f
+crwl3 rwl3 0 45f
+crwl4 rwl4 0 45f
+crwl5 rwl5 0 45f
+crwl6 rwl6 0 45f
+crwl7 rwl7 0 45f
+crwl8 rwl8 0 45f
+crwl9 rwl9 0 45f
+crwl10 rwl10 0 45f
+crwl11 rwl11 0 45f
+crwl12 rwl12 0 45f
+crwl13 rwl13 0 45f
+crwl14 rwl14 0 45f
+crwl15 rwl15 0 45f
+cwwl1 wwl1 0 64f
+cwwl2 wwl2 0 64f
+cwwl3 wwl3 0 64f
+cwwl4 wwl4 0 64f
+cwwl5 wwl5 0 64f
+cwwl6 wwl6 0 64f
+cwwl7 wwl7 0 64f
+cwwl8 wwl8 0 64f
+cwwl9 wwl9 0 64f
+cwwl10 wwl10 0 64f
+cwwl11 wwl11 0 64f
+cwwl12 wwl12 0 64f
+cwwl13 wwl13 0 64f
+cwwl14 wwl14 0 64f
+cwwl15 wwl15 0 64f
+clcl1 lcl1 0 44f
+clcl2 lcl2 0 44f
+clcl3 lcl3 0 44f
+clcl4 lcl4 0 44f
+clcl5 lcl5 0 44f
+clcl6 lcl6 0 44f
+clcl7 lcl7 0 44f
+clcl8 lcl8 0 44f
+clcl9 lcl9 0 44f
+clcl10 lcl10 0 44f
+clcl11 lcl11 0 44f
+clcl12 lcl12 0 44f
+clcl13 lcl13 0 44f
+clcl14 lcl14 0 44f
+clcl15 lcl15 0 44f
 
 * 16 columns on the accessed row
 xcell0 0 rbl0 wwl rwl lcl vdda 0 bitcell
@@ -162,24 +162,24 @@ xsense13 rbl13 sae dout13 vdd 0 sense_stage
 xsense14 rbl14 sae dout14 vdd 0 sense_stage
 xsense15 rbl15 sae dout15 vdd 0 sense_stage
 
-* read bitline wire, about 60 um of metal each (estimate)
+* read bitline wire of the extracted column
 * The idle cells of each column are left out, since this bench judges timing alone.
-crbl0 rbl0 0 20f
-crbl1 rbl1 0 20f
-crbl2 rbl2 0 20f
-crbl3 rbl3 0 20f
-crbl4 rbl4 0 20f
-crbl5 rbl5 0 20f
-crbl6 rbl6 0 20f
-crbl7 rbl7 0 20f
-crbl8 rbl8 0 20f
-crbl9 rbl9 0 20f
-crbl10 rbl10 0 20f
-crbl11 rbl11 0 20f
-crbl12 rbl12 0 20f
-crbl13 rbl13 0 20f
-crbl14 rbl14 0 20f
-crbl15 rbl15 0 20f
+crbl0 rbl0 0 18f
+crbl1 rbl1 0 18f
+crbl2 rbl2 0 18f
+crbl3 rbl3 0 18f
+crbl4 rbl4 0 18f
+crbl5 rbl5 0 18f
+crbl6 rbl6 0 18f
+crbl7 rbl7 0 18f
+crbl8 rbl8 0 18f
+crbl9 rbl9 0 18f
+crbl10 rbl10 0 18f
+crbl11 rbl11 0 18f
+crbl12 rbl12 0 18f
+crbl13 rbl13 0 18f
+crbl14 rbl14 0 18f
+crbl15 rbl15 0 18f
 
 * dout loads, a kit buffer and 10 fF of wire each
 xnext0 dout0 0 0 vbench vbench next0 sky130_fd_sc_hd__buf_1
