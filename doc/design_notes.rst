@@ -296,6 +296,50 @@ The extracted column made each whole-macro time point cost 56 % more.
    steps of 1.2217 to 1.3015 on the full extraction and 1.2246 to 1.3035 on the reduced one. The column's and
    the replica's own configurations keep signoff's full extraction.
 
+The model's read paths developed faster than the extracted column's cells.
+   The first die on the extracted column and replica (tt, hand run of the macro bench) read 21 and 124 bits
+   wrong at its kept code 4, at sense ratios of 0.91 and 1.00. Its slowest cell developed in 427 to 434 ps
+   where the model's slowest read path took 308 ps, and its model error reached 16.4 %. The block decks still
+   carried the schematic's wire estimates, 10 fF on a read bitline and 12 fF on a word line, while the
+   extracted column puts 18 fF on its read bitline (7.2 fF to vss and 5.8 fF to the write bitline beside it)
+   and 2.0 to 2.8 fF of each word line in every column, 35 to 46 fF over 16 columns. The read path,
+   periphery, capture and sense timing decks now carry the extracted figures, which newel/extraction.py
+   holds in one table and a test compares with the extraction at hand. A second tt die then kept code 6, the
+   model's slowest path (433 ps) lay within 2 % of the die's slowest cell (427 ps), every word read right at
+   a sense ratio of 1.80, and the model's error was 5.0 % (hand run of the macro bench).
+
+The data word lines lagged the replica once their wire was extracted.
+   With the extracted word line load the data word line reaches its 50 % point later after the replica's
+   group lines than the word line lead allows for, so the fastest codes fire sooner after RWL and the first
+   code steps widen. The tt sense timing block run of that second die gave steps of 1.236 to 1.346. The
+   row driver's output inverter is now 6 um and 3 um in place of 2 um and 1 um, and the sense timing bench
+   gives 1.2185 (fs) to 1.3113 (sf) at the five corners (extracted column and replica, reduced). Inverters of
+   8, 10 and 12 um loaded the row driver's NAND so much that the steps widened again (1.39 to 1.47 at ff on
+   the redrawn cell below), and a NAND of twice the width loaded rde and widened them at ss.
+   Hand runs of the macro bench at tt, ss and ff on this design (extracted column and replica, reduced, both
+   samples) read every word right at sense ratios of 1.32 (ff) to 1.70 (tt), the model's access lay within
+   6.8 % of the dies', code 0 read 9 to 16 bits wrong and code 7 none. Read access at ss was 5.36 to 5.44 ns,
+   against 3.86 ns on the schematic and the limit of 6 ns, and a die took 1,189 to 1,375 CPU-seconds with six
+   side by side.
+
+A bitcell redrawn with its inverters side by side widened the first code steps.
+   A redraw of the cell at 6.6 by 1.56 um, with its inverters side by side and mirrored rows sharing the vss
+   row and the rbl, vdda and wbl row, passed DRC and LVS in both drawn configurations and cut the column's
+   height from 59 to 36 um and the replica's area from 3965 to 2578 um2. Its word lines carry
+   2.8 to 2.9 fF a column against 2.0 to 2.8, and the replica's trip node lost 2 fF of wire, so
+   the replica alone reached a step of 1.348 at ff and the macro's sense timing bench 1.39 at sf and fs even
+   with the 6 um row driver. It is not kept. Listed in signoff/pending as bitcell_sharing.
+
+The extracted macro draws 94 uA at typical.
+   The dies on the extracted column and replica drew 93 to 96 uA at tt against the specification's 70 uA,
+   where the schematic drew 54 uA (CI run of commit d6fe985). A profile run (tt, code 5, four write and
+   read pairs after the start-up, the array periphery, the replica and the row drivers each on a supply of
+   its own) drew 46.8 uA in the replica, 37.9 uA in the array periphery, 9.1 uA in the control and decoder,
+   2.7 uA in the row drivers and 1.2 uA on vdda. The extraction adds the kit cells' junctions, which their
+   schematic netlists leave out, the wire of the long word lines and of the replica's refresh lines (72 fF
+   each against 19 fF estimated), and a slower read stop in the replica. Listed in signoff/pending as
+   supply_current.
+
 The column is as wide as its kit flops.
    The write driver's dfxbp_1 and nor2_2 with their taps make the column 11.96 um wide, against the bitcell's
    3.45 um, so 16 columns span 191 um where their cells need 55 um. Each column runs its word lines across

@@ -33,18 +33,19 @@ C {devices/lab_pin.sym} 20 290 0 1 {name=l22 lab=read_stack}
 C {devices/lab_pin.sym} -20 320 0 1 {name=l23 lab=rde}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l24 lab=vss}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l25 lab=vss}
-T {M1 to M4 NAND2, series nfets wider than the pfets, into one 3 um inverter gate} 0 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M5 W=2.0 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {M1 to M4 NAND2, series nfets wider than the pfets, into one 9 um inverter gate} 0 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M5 W=6.0 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l26 lab=vdd}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l27 lab=rwl_b}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l28 lab=rwl}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l29 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M6 W=1.0 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M6 W=3.0 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l30 lab=rwl}
 C {devices/lab_pin.sym} 380 200 0 1 {name=l31 lab=rwl_b}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l32 lab=vss}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l33 lab=vss}
-T {M5 M6 drive 16 read access gates and the row wire, about 40 fF, in under 100 ps} 400 -80 0 0 0.2 0.2 {}
+T {M5 M6 drive 16 read access gates and 35 fF of extracted row wire; at 2 um the word line lagged} 400 -80 0 0 0.2 0.2 {}
+T {the replica so far that the first code steps reached 1.39, and wider than 6 um loads the NAND} 400 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M7 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l34 lab=vdd}
 C {devices/lab_pin.sym} -20 600 0 1 {name=l35 lab=sel}
