@@ -80,9 +80,9 @@ running in retention. The access in the cycle in which ret is sampled high, and 
 released, are blocked. In that blocked cycle after release the macro refreshes its replica column, because
 the return of vdda leaves every stored 1 in its slowest read state, so you can read straight after it.
 
-The wake-up time follows vdda. In the retention round trip at ss (1.62 V, 0 C, vret 1.14 V, schematic,
-a hand run of the round_trip bench), vdda was ramped back over 500 ns, and every cell's high storage node
-was within 5 % of vdd 416 ns after the ramp started. The bench releases ret 575 ns after the ramp starts,
+The wake-up time follows vdda. In the retention round trips at ss and fs (1.62 V, 0 C, vret 1.14 V,
+extracted column and replica, CI run of commit 2cf68fc), vdda was ramped back over 500 ns, and every cell's
+high storage node was within 5 % of vdd 416 ns after the ramp started. The bench releases ret 575 ns after the ramp starts,
 and every word then read back right before any write.
 
 Production trim

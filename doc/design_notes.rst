@@ -259,7 +259,10 @@ A die took more than its budget of CPU time.
    26 % more than in the run of commit 796669f, whose die deck differed by two replica cells, and with 94
    to 213 s of block runs a die took 19.0 to 24.1 CPU-minutes. The whole CI run took 55.8 minutes against 50. Its 15 whole-macro
    runs of 16 to 18 minutes each hold the six slots for about 45 minutes, so the budget needs fewer or
-   cheaper whole-macro runs. Listed in signoff/pending as macro_cpu.
+   cheaper whole-macro runs. In the CI run of commit 2cf68fc, with the column and the replica extracted and
+   reduced, the die runs took 1,236 to 1,462 CPU-seconds and the block runs 104 to 345 s, 21.9 to 27.4
+   CPU-minutes a die, and the whole CI run, with the drawn cells' configurations beside the macro's, took
+   66.0 minutes. Listed in signoff/pending as macro_cpu.
 
 The replica bitline ran on far past its trip.
    The group word lines stayed on until the control's done latch ended the read, so at code 3 the replica

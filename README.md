@@ -19,34 +19,37 @@ production test by a march on the timed model.
 ## Results
 
 <!-- results: written by newel/datasheet.py from a signoff run; edit the script, not the table -->
-Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commit d6fe985 (2026-12-26), schematic netlists with the trim from the model. The run's verdict: PASS.
+Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commit 2cf68fc (2026-12-26), with
+the column and the replica extracted from their layout (capacitance, coupling under 0.5 fF grounded), the other
+cells from their schematics and the trim from the model. The run's verdict: OPEN, because the supply current
+is over its limit on the extracted netlists (listed in signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
 | Hold SNM at 1.14 V, every corner, 0 and 70 C, minimum over mismatch (transistors) | at least 120 | 199.1 | mV | fs temp=0 vdd=1.62 vret=1.14 sample 6 | met on the schematic | transistors (schematic) |
 | Read SNM at 1.62 V, worst corner, minimum over mismatch (transistors) | at least 110 | 234.5 | mV | ss temp=0 vdd=1.62 vret=1.14 sample 10 | met on the schematic | transistors (schematic) |
 | Write margin at 1.62 V, worst corner, minimum over mismatch (transistors) | at least 150 | 196.2 | mV | fs temp=0 vdd=1.62 vret=1.14 sample 4 | met on the schematic | transistors (schematic) |
-| Read access, clock to data, after trim, ss, 1.62 V, 0 C (extracted column) | at most 6 | 3.864 | ns | ss sample 1 | met on the schematic | transistors (schematic), model for trim |
-| After trim, sense fire over the slowest cell's bitline development (extracted column) | at least 1.2, at most 2 | 1.859 |  | ff sample 1 | met on the schematic | transistors (schematic), model for trim |
-| Smallest ratio of sense delay between adjacent trim codes | at least 1.2 | 1.222 |  | fs | met on the schematic | transistors (schematic) |
-| Largest ratio of sense delay between adjacent trim codes | at most 1.35 | 1.3172 |  | sf | met on the schematic | transistors (schematic) |
-| Bits read wrong at trim code 0 | at least 1 | 14 |  | fs sample 1 | met on the schematic | transistors (schematic), model for trim |
-| Bits read wrong at trim code 7 | at most 0 | 0 |  | tt sample 1 | met on the schematic | transistors (schematic), model for trim |
-| Array leakage in retention at ff, 1.26 V, 70 C (transistors) | at most 1 | 0.0048297 | uA | ff | met on the schematic | transistors (schematic) |
-| Supply current at typical, 1.8 V, 25 C, alternating read and write at 20 MHz (transistors) | at most 70 | 54.1 | uA | tt sample 2 | met on the schematic | transistors (schematic), model for trim |
-| Checkerboard and inverse written and read, whole macro at typical | at most 0 | 0 |  | tt sample 1 | met on the schematic | transistors (schematic), model for trim |
-| Checkerboard and inverse written and read, whole macro at every corner | at most 0 | 0 |  | tt sample 1 | met on the schematic | transistors (schematic), model for trim |
-| Model read access against the extracted column | at most 15 | 3.095 | % | fs sample 1 | met on the schematic | transistors (schematic), model for trim |
+| Read access, clock to data, after trim, ss, 1.62 V, 0 C (extracted column) | at most 6 | 5.436 | ns | ss sample 1 | met on the schematic | transistors (extracted column and replica), model for trim |
+| After trim, sense fire over the slowest cell's bitline development (extracted column) | at least 1.2, at most 2 | 1.32 |  | ff sample 1 | met on the schematic | transistors (extracted column and replica), model for trim |
+| Smallest ratio of sense delay between adjacent trim codes | at least 1.2 | 1.2185 |  | fs | met on the schematic | transistors (extracted replica) |
+| Largest ratio of sense delay between adjacent trim codes | at most 1.35 | 1.3113 |  | sf | met on the schematic | transistors (extracted replica) |
+| Bits read wrong at trim code 0 | at least 1 | 9 |  | ss sample 2 | met on the schematic | transistors (extracted column and replica), model for trim |
+| Bits read wrong at trim code 7 | at most 0 | 0 |  | tt sample 1 | met on the schematic | transistors (extracted column and replica), model for trim |
+| Array leakage in retention at ff, 1.26 V, 70 C (transistors) | at most 1 | 0.0047969 | uA | ff | met on the schematic | transistors (extracted column) |
+| Supply current at typical, 1.8 V, 25 C, alternating read and write at 20 MHz (transistors) | at most 70 | 95.74 | uA | tt sample 2 | missed on the schematic | transistors (extracted column and replica), model for trim |
+| Checkerboard and inverse written and read, whole macro at typical | at most 0 | 0 |  | tt sample 1 | met on the schematic | transistors (extracted column and replica), model for trim |
+| Checkerboard and inverse written and read, whole macro at every corner | at most 0 | 0 |  | tt sample 1 | met on the schematic | transistors (extracted column and replica), model for trim |
+| Model read access against the extracted column | at most 15 | 7.349 | % | sf sample 1 | met on the schematic | transistors (extracted column and replica), model for trim |
 | Self-checking bench of the trim search around the model | at most 0 | 0 |  | tt | met | model |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | met | model |
 | Worst setup slack at the slow and fast Liberty corners, 5 % derate | at least 0 | 35.462 | ns | tt | met | routed netlist |
 | Worst hold slack at the slow and fast Liberty corners, 5 % derate | at least 0 | 0.1004 | ns | tt | met | routed netlist |
 | Violations after detailed routing | at most 0 | 0 |  | tt | met | routed netlist |
 | Hold SNM at 1.0 V, typical | at least 60 | 375.2 | mV | tt vret=1.0 | met on the schematic (stretch) | transistors (schematic) |
-| Clean pattern at 1.5 V, typical | at most 0 | 0 |  | tt vdd=1.5 | met on the schematic (stretch) | transistors (schematic), model for trim |
-| Array leakage in retention at ff, 1.26 V, 70 C, every cell with its own mismatch draw (transistors) | at most 1 | 0.0065263 | uA | ff sample 3 | met on the schematic | transistors (schematic) |
-| Retained pattern read back after a retention round trip, before any write (transistors) | at most 0 | 0 |  | ss sample 1 | met on the schematic | transistors (schematic), model for trim |
-| Sense fire at the kept code over the slowest read path's development, replica and cells at their DC levels (transistors) | at least 1.2, at most 2 | 1.452 |  | ss sample 1 | met on the schematic | transistors (schematic), model for trim |
+| Clean pattern at 1.5 V, typical | at most 0 | 0 |  | tt vdd=1.5 | met on the schematic (stretch) | transistors (extracted column and replica), model for trim |
+| Array leakage in retention at ff, 1.26 V, 70 C, every cell with its own mismatch draw (transistors) | at most 1 | 0.0062938 | uA | ff sample 2 | met on the schematic | transistors (extracted column) |
+| Retained pattern read back after a retention round trip, before any write (transistors) | at most 0 | 0 |  | ss sample 1 | met on the schematic | transistors (extracted column and replica), model for trim |
+| Sense fire at the kept code over the slowest read path's development, replica and cells at their DC levels (transistors) | at least 1.2, at most 2 | 1.451 |  | ff sample 1 | met on the schematic | transistors (extracted column and replica), model for trim |
 <!-- end of results -->
 
 ## Tools
