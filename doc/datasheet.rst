@@ -120,10 +120,10 @@ Layout
 ------
 
 The column and the replica are drawn by one Magic script (layout/core.tcl) and pass the kit's DRC and an
-LVS match in their own sign-off configurations. The bitcell is 3.45 by 3.025 um. The column (11.96 by
-58.5 um) stacks its 16 cells above three rows of periphery: the write driver, the output flop, and the
+LVS match in their own sign-off configurations. The bitcell is 3.45 by 3.025 um. The column (12.3 by
+59.0 um) stacks its 16 cells above three rows of periphery: the write driver, the output flop, and the
 precharge, park and sense devices. Its word lines run across its whole width on metal 2, so columns abut,
-and its other ports are at its bottom edge. The replica (48.7 by 81.3 um) holds its 39 cells in two
+and its other ports are at its bottom edge. The replica (48.7 by 81.5 um) holds its 39 cells in two
 columns with a dummy row at each end, the bitline load (one 20.8 by 20.8 um MIM capacitor), the trip and
 lead devices, and a row of kit cells for the trim gating, read stop, SAE buffer and refresh drivers. Its
 ports are on its left edge.
