@@ -10,7 +10,7 @@
 + trim0 trim1 trim2 ret vdd vdda vss
 
 * control and row decoder
-xcontrol clk ce we ret addr0 addr1 addr2 addr3 sae ra0 ra1 ra2 ra3 rder wre pre_b park rfe vdd vss control
+xcontrol clk ce we ret addr0 addr1 addr2 addr3 sae ra0 ra1 ra2 ra3 rder wre pre_b park rfe rde dclk vdd vss control
 xdecoder ra0 ra1 ra2 ra3
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
 + sel12 sel13 sel14 sel15
@@ -35,7 +35,7 @@ xrow14 sel14 rde wre rwl14 wwl14 lcl14 vdd vdda vss wl_driver
 xrow15 sel15 rde wre rwl15 wwl15 lcl15 vdd vdda vss wl_driver
 
 * array and replica
-xarray clk pre_b park sae
+xarray dclk pre_b park sae
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11
 + din12 din13 din14 din15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11
@@ -50,7 +50,7 @@ xarray clk pre_b park sae
 xreplica rder rfe trim0 trim1 trim2 pre_b park sae rde vdd vss replica
 
 * control wire estimates, 75 um across the columns or 50 um along the rows at 0.16 fF/um
-cclk clk vss 12f
+cdclk dclk vss 12f
 cpre_b pre_b vss 12f
 cpark park vss 12f
 csae sae vss 12f

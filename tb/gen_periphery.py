@@ -17,7 +17,7 @@ WRITES = [0, 1, 0, 1, 0, 1, 0]
 DATA = [0, 0, 0, 1, 1, 0, 0]
 ACCESS = [0, 1, 1, 1, 1, 1, 1]
 STOP = FIRST_EDGE + len(WRITES) * PERIOD - PERIOD / 2
-CONTROL = "clk ce we ret addr0 addr1 addr2 addr3 sae ra0 ra1 ra2 ra3 rder wre pre_b park rfe vdd 0"
+CONTROL = "clk ce we ret addr0 addr1 addr2 addr3 sae ra0 ra1 ra2 ra3 rder wre pre_b park rfe rde dclk vdd 0"
 
 
 def pulse_source(name, levels):

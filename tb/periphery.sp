@@ -34,7 +34,7 @@ rtrim1 vbench trim1 1k
 rtrim2 vbench trim2 1k
 
 * control, decoder and word line drivers
-xcontrol clk ce we ret addr0 addr1 addr2 addr3 sae ra0 ra1 ra2 ra3 rder wre pre_b park rfe vdd 0 control
+xcontrol clk ce we ret addr0 addr1 addr2 addr3 sae ra0 ra1 ra2 ra3 rder wre pre_b park rfe rde dclk vdd 0 control
 xdecoder ra0 ra1 ra2 ra3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 row_decoder
 xrow0 sel0 rde wre rwl0 wwl0 lcl0 vdd vdda 0 wl_driver
 xrow1 sel1 rde wre rwl1 wwl1 lcl1 vdd vdda 0 wl_driver

@@ -22,6 +22,8 @@ C {devices/opin.sym} -800 560 0 0 {name=p15 lab=wre}
 C {devices/opin.sym} -800 600 0 0 {name=p16 lab=pre_b}
 C {devices/opin.sym} -800 640 0 0 {name=p17 lab=park}
 C {devices/opin.sym} -800 760 0 0 {name=p20 lab=rfe}
+C {devices/ipin.sym} -800 800 0 0 {name=p21 lab=rde}
+C {devices/opin.sym} -800 840 0 0 {name=p22 lab=dclk}
 C {devices/iopin.sym} -800 680 0 0 {name=p18 lab=vdd}
 C {devices/iopin.sym} -800 720 0 0 {name=p19 lab=vss}
 T {Input flops, minimum size, each drives at most three gates} 0 -100 0 0 0.2 0.2 {}
@@ -147,11 +149,13 @@ C {devices/lab_pin.sym} 1640 360 0 1 {name=l101 lab=phase}
 C {devices/lab_pin.sym} 1640 400 0 1 {name=l102 lab=read_enable}
 C {devices/lab_pin.sym} 1640 440 0 1 {name=l103 lab=done_b}
 C {devices/lab_pin.sym} 1760 400 0 1 {name=l104 lab=read_active}
-C {sky130_stdcells/or2_4.sym} 2000 400 0 0 {name=x28 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1940 380 0 1 {name=l105 lab=read_active}
-C {devices/lab_pin.sym} 1940 420 0 1 {name=l106 lab=ret_r}
+C {sky130_stdcells/or3_4.sym} 2000 400 0 0 {name=x28 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1940 360 0 1 {name=l105 lab=read_active}
+C {devices/lab_pin.sym} 1940 400 0 1 {name=l106 lab=ret_r}
+C {devices/lab_pin.sym} 1940 440 0 1 {name=l121 lab=rde}
 C {devices/lab_pin.sym} 2060 400 0 1 {name=l107 lab=pre_b}
-T {and3_1 minimum, it drives one gate, and or2_4 drives 17 precharge gates and the wire} 1700 480 0 0 0.2 0.2 {}
+T {and3_1 minimum, it drives one gate, and or3_4 drives 17 precharge gates and the wire} 1700 480 0 0 0.2 0.2 {}
+T {The precharge waits for rde to fall, so no precharge pfet feeds a cell that still conducts} 1700 500 0 0 0.2 0.2 {}
 T {Park only in retention and never under a word line} 1700 600 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor3_1.sym} 1700 700 0 0 {name=x29 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1640 660 0 1 {name=l108 lab=ret_rb}
@@ -175,3 +179,14 @@ C {devices/lab_pin.sym} 2240 130 0 1 {name=l118 lab=clk_d}
 C {devices/lab_pin.sym} 2240 170 0 1 {name=l119 lab=refresh_enable}
 C {devices/lab_pin.sym} 2360 150 0 1 {name=l120 lab=rfe}
 T {and2_4 as for wre, so the refresh pulse has the write pulse's timing} 2300 230 0 0 0.2 0.2 {}
+T {Write data clock, gated so that the din flops and the write bitlines stay still in reads and idle cycles} 2300 400 0 0 0.2 0.2 {}
+T {The gate latches ce and we while clk is low, so they need the input flops' setup time at the pins} 2300 420 0 0 0.2 0.2 {}
+C {sky130_stdcells/and2_1.sym} 2300 500 0 0 {name=x33 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2240 480 0 1 {name=l122 lab=ce}
+C {devices/lab_pin.sym} 2240 520 0 1 {name=l123 lab=we}
+C {devices/lab_pin.sym} 2360 500 0 1 {name=l124 lab=write_request}
+C {sky130_stdcells/dlclkp_2.sym} 2600 500 0 0 {name=x34 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2510 490 0 1 {name=l125 lab=clk}
+C {devices/lab_pin.sym} 2510 510 0 1 {name=l126 lab=write_request}
+C {devices/lab_pin.sym} 2690 490 0 1 {name=l127 lab=dclk}
+T {dlclkp_2 drives 16 flop clocks and about 40 fF of wire} 2300 580 0 0 0.2 0.2 {}
