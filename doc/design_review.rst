@@ -204,3 +204,66 @@ with cases worked by hand, raised five cases.
      - The replica's load and cell count come down together, and the code steps are rechecked at sf
        and ff.
      - supply_current at tt, code_step_min and code_step_max at every corner
+
+Review of the revision after the drawn core
+-------------------------------------------
+
+The drawn column and replica were extracted and simulated in the macro's benches, and the supply current
+came out at 95.5 and 95.7 uA at tt against 70. The plan was revised to take the supply current on the
+extracted netlists alone, with a budget per block, and the revision was read again against the
+specification and the extracted dies' waveforms. It raised six cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR17
+     - The replica bitline gives up C (vdd - trip) before any stop, 0.97 pF x 0.65 V = 0.63 pC at tt, and a
+       stop 0.2 ns past the trip adds 0.21 pC. The 39 to 8 table is already the smallest with raw steps
+       of 1.23 to 1.31 and no adjacent pair above 1.63, so a read cannot reach the first plan's 0.6 pC.
+     - Risks supply_current
+     - The read is budgeted at about 0.85 pC. The trip node itself closes the group word lines, one gate
+       after the trip and with SAE's buffer out of the path.
+     - supply_current at tt, and the replica's share in the supply profile (design notes, Supply current)
+   * - DR18
+     - Writing all 39 replica cells in every write moves about 72 fF of drawn refresh lines, 61 fF of
+       gates and about 6 fC a cell, 0.6 to 0.75 pC a write.
+     - Risks supply_current
+     - The trim decoder gates each group's refresh lines by that group's enable, so a write refreshes
+       only the cells that the code reads. The blocked cycle after ret is released refreshes them too.
+     - supply_current, retention_round_trip at ss and fs, sense_ratio and replica_long_term at every corner
+   * - DR19
+     - The data read word lines fell 1.10 ns after SAE at tt through the word line lead's long nfet, while
+       the precharge returned 0.2 ns after SAE, so every bitline reading 1 had its precharge pfet feeding
+       an open cell for about 0.85 ns, about 0.55 pC a read.
+     - Risks supply_current
+     - The lead's last stage is an and2_4 whose second input is the stopped replica word line, so the
+       data word lines fall one gate after the stop, and the precharge (or3_4) waits for rde to fall.
+     - rwl_fall_after_sae_ns printed by every die, supply_current, the pattern rows at every corner
+   * - DR20
+     - A latch on SAE in place of the output flop keeps its input at SAE's fall, but SAE stays high for
+       2.4 to 4.6 ns and the sense nodes fall 1.0 to 1.5 ns after its rise, so every 1 would be stored as 0.
+     - Blocks the pattern rows if adopted
+     - The capture stays an edge-triggered flop on SAE's rise.
+     - pattern_typical, pattern_corners, slowest_code_passes
+   * - DR21
+     - Die runs took 19.6 to 22.7 s a cycle, so fifteen whole-macro runs cannot be packed into six memory
+       slots in under about 61 minutes, and block runs made by each die add about 1,900 CPU-seconds.
+     - Minor for the rows, keeps macro_cpu pending
+     - The round trip's clocked cycles are cut, the block decks keep only what the model reads, and the
+       CI budget is 60 minutes on 8 cores.
+     - cycles and cpu_s printed by every die and round trip, and the CI run's own time
+   * - DR22
+     - The din flops followed din in every cycle, so a write bitline moved at the start of every read
+       whose din differed from the last. At ff the slowest development grew from 0.238 to 0.268 ns and the
+       sense ratio fell to 1.15 with din changing in many bits at each read's edge.
+     - Risks sense_ratio and the pattern rows in use
+     - The din flops are clocked through a kit clock gate (dlclkp_2) enabled by ce and we, so no write
+       bitline moves in a read or an idle cycle. Every macro bench drives din with the complement of the
+       word read in each read cycle.
+     - sense_ratio and the pattern rows at every corner, with din moving in every read

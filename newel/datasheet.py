@@ -41,8 +41,16 @@ def results_table(run, label):
         cells = [cell.strip() for cell in line.strip("|").split("|")]
         about, limit, worst, unit, where, _, _, status = cells
         bench = limits.get(about, {}).get("figure", ".").split(".")[0]
-        lines.append(f"| {about} | {limit} | {worst} | {unit} | {where} | {status} | {SOURCES.get(bench, bench)} |")
+        lines.append(f"| {about} | {limit} | {worst} | {unit} | {where} | {status_word(status)} | {SOURCES.get(bench, bench)} |")
     return "\n".join(lines)
+
+
+def status_word(status):
+    """Met or missed, with the stretch mark; where the figure comes from stands in the Source column."""
+    word = status.split()[0] if status.split() else ""
+    if word not in ("met", "missed"):
+        return status
+    return word + (" (stretch)" if "stretch" in status else "")
 
 
 def _spec_rows(path):
