@@ -70,6 +70,14 @@ An access starts on the rising edge of clk when ce is high. A write (we high) la
 phase, so the clock must be high for at least 25 ns at 20 MHz. A read drives dout one access time after
 the edge, and dout holds until the next read. Every figure of the specification is given at 20 MHz.
 
+The din flops are clocked only in write cycles, through a kit clock gate that latches ce and we while clk
+is low, so din is a don't-care in reads and idle cycles and the write bitlines stay still there. Because
+the gate delays the flops' clock, din must stay stable for 0.6 ns after the rising edge of a write. The
+din hold bench (tb/din_hold.sp, schematic control and write driver with the other 15 flops and the data
+clock's wire as load, run by hand with signoff sim) needed 0.52 ns at ss, 0.31 ns at tt and 0.25 ns at
+ff, where clk to the gated clock took 498, 319 and 267 ps. ce and we need the input flops' setup time
+ahead of the edge, as addr does.
+
 Retention
 ---------
 
