@@ -10,6 +10,7 @@ set m4_length 0.25
 # Bitcell pitch, um; cells stack mirrored, sharing the rbl row at y = 0 and the wbl row at the top
 set cell_width 3.45
 set cell_height 3.025
+set kit sky130_fd_sc_hd
 
 proc rect {layer x1 y1 x2 y2} {
     box values {*}[lmap v [list $x1 $y1 $x2 $y2] {expr {round($v * 200)}}]
@@ -238,11 +239,23 @@ proc pin_pad {x y {via 1}} {
     }
 }
 
-# Drop a via from metal 2 to metal 1, its pads long across and along a track
-proc via {x y} {
+# Drop a via from metal 2 to metal 1, its pads long across and along a track.
+# A tall metal 1 pad keeps clear of a kit cell's pin beside it.
+proc via {x y {shape wide}} {
     cut via1 $x $y 0.26
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    if {$shape eq "wide"} {
+        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    } else {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    }
     rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+# Drop a via from metal 3 to metal 2
+proc via2 {x y} {
+    cut via2 $x $y 0.28
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
 }
 
 # Run a metal 2 track, 0.2 um wide
@@ -263,8 +276,7 @@ proc place {cell x y {orientation ""}} {
 # Three rows of periphery (write driver, output flop, precharge and sense devices) sit below
 # 16 bitcells whose bottom row starts at y = 10.1 um.
 proc draw_column {} {
-    global cell_width cell_height
-    set kit sky130_fd_sc_hd
+    global cell_width cell_height kit
 
     # Start the cells 1.3 um above the sense row's nwell (vdd), apart from their own (vdda)
     set base 10.1
@@ -445,507 +457,293 @@ proc make_cell {name drawing} {
 
 # Replica
 
-set replica_stdcells $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
+# Decoder output to group line
+# Entry i is the group whose cells decoder output i drives.
+set group_of_output {0 1 2 3 4 5 6 7}
 
-# Paint one rectangle, in um whatever the units setting
-proc paint_rect {layer x1 y1 x2 y2} {
-    box {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3fum $value}]
-    paint $layer
+# Replica cells in two columns, listed from the bottom; each column has a dummy row at each end
+set column_groups {
+    {0 0 0 0 0 0 0 0 4 4 4 4 7 7 7 7 7 7 7 7}
+    {1 1 2 2 2 3 3 3 5 5 5 5 5 6 6 6 6 6 6}
 }
 
-# Paint a rectangle centred on a point
-proc paint_at {layer x y half_width half_height} {
-    paint_rect $layer [expr {$x - $half_width}] [expr {$y - $half_height}] \
-        [expr {$x + $half_width}] [expr {$y + $half_height}]
-}
-
-# Drop from local interconnect to a met2 pad
-# The met1 pad is tall by default and wide near a cell's power rail.
-proc li_to_met2 {x y {shape tall}} {
-    paint_at viali $x $y 0.085 0.085
-    if {$shape eq "tall"} {
-        paint_at metal1 $x $y 0.13 0.16
-    } else {
-        paint_at metal1 $x $y 0.16 0.13
-    }
-    paint_at via1 $x $y 0.13 0.13
-    paint_at metal2 $x $y 0.13 0.16
-}
-
-# Drop from met1 to a met2 pad
-proc met1_to_met2 {x y} {
-    paint_at metal1 $x $y 0.16 0.13
-    paint_at via1 $x $y 0.13 0.13
-    paint_at metal2 $x $y 0.13 0.16
-}
-
-# Drop from met2 to a met3 pad
-proc met2_to_met3 {x y} {
-    paint_at metal2 $x $y 0.14 0.185
-    paint_at via2 $x $y 0.14 0.14
-    paint_at metal3 $x $y 0.165 0.165
-}
-
-# Vertical met2 wire, as wide as a via pad to leave no notch between close pads
-proc met2_vertical {x y1 y2} {
-    paint_rect metal2 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}]
-}
-
-# Horizontal met1 wire, as wide as a via pad
-proc met1_horizontal {y x1 x2} {
-    paint_rect metal1 [expr {min($x1, $x2)}] [expr {$y - 0.13}] [expr {max($x1, $x2)}] [expr {$y + 0.13}]
-}
-
-# Draw a transistor with a vertical gate
-# The source is on the left and the drain on the right. The gate contact sits above the diffusion, and
-# local interconnect takes it back over the source to a met2 pad at the source's x, so that the gate and
-# drain pads stand 0.44 um apart or more. The source strap runs down to the supply line at supply_y.
-# Returns the gate pad and the drain pad as x y x y.
-proc draw_mos {type x y width length supply_y} {
-    set diffusion [dict get {nfet ndiff pfet pdiff pfetlvt pdiff} $type]
-    set contact [dict get {nfet ndiffc pfet pdiffc pfetlvt pdiffc} $type]
-    set gate_left [expr {$x + 0.29}]
-    set gate_right [expr {$gate_left + $length}]
-    set right [expr {$gate_right + 0.29}]
-    set top [expr {$y + $width}]
-    set source_x [expr {$x + 0.145}]
-    set drain_x [expr {$gate_right + 0.145}]
-    set gate_x [expr {($gate_left + $gate_right) / 2.0}]
-
-    # Paint the diffusion and gate
-    paint_rect $diffusion $x $y $right $top
-    paint_rect $type $gate_left $y $gate_right $top
-    paint_rect poly $gate_left [expr {$y - 0.13}] $gate_right [expr {$top + 0.13}]
-
-    # Contact the source and drain
-    foreach contact_x [list $source_x $drain_x] {
-        paint_rect $contact [expr {$contact_x - 0.085}] [expr {$y + 0.06}] \
-            [expr {$contact_x + 0.085}] [expr {$top - 0.06}]
-        paint_rect locali [expr {$contact_x - 0.085}] [expr {$y - 0.02}] \
-            [expr {$contact_x + 0.085}] [expr {$top + 0.02}]
-    }
-
-    # Contact the gate and strap it over the source
-    set pad_y [expr {$top + 0.32}]
-    paint_rect poly [expr {min($gate_left, $gate_x - 0.165)}] [expr {$top + 0.13}] \
-        [expr {max($gate_right, $gate_x + 0.165)}] [expr {$pad_y + 0.135}]
-    paint_at polycont $gate_x $pad_y 0.085 0.085
-    paint_rect locali [expr {$source_x - 0.085}] [expr {$pad_y - 0.085}] \
-        [expr {$gate_x + 0.165}] [expr {$pad_y + 0.085}]
-    li_to_met2 $source_x $pad_y
-
-    # Bring the drain up
-    set drain_y [expr {$y + $width / 2.0}]
-    li_to_met2 $drain_x $drain_y
-
-    # Strap the source to the supply line
-    paint_rect locali [expr {$source_x - 0.085}] [expr {$supply_y - 0.085}] \
-        [expr {$source_x + 0.085}] [expr {$y + 0.06}]
-    paint_at viali $source_x $supply_y 0.085 0.085
-
-    return [list $source_x $pad_y $drain_x $drain_y]
+# Kit row, left to right: each cell's pins and their nets
+# The group gates of a column stand over its group lines, with each group's enable and refresh pair
+# beside them, and the read stop, SAE buffer and word line lead stand over the trip devices.
+set row_cells {
+    tapvpwrvgnd_1 {VGND vss}
+    and2_2 {A rder_open B vdd X g0}
+    and2_1 {A rder_open B en4 X g4}
+    and2_2 {A rder_open B en7 X g7}
+    tapvpwrvgnd_1 {VPWR vdd}
+    inv_1 {A trim2 Y en4}
+    nor3_1 {A trim0 B trim1 C trim2 Y en7}
+    and2_1 {A wre B vdd X w0}
+    inv_1 {A w0 Y l0}
+    and2_1 {A wre B en4 X w4}
+    inv_1 {A w4 Y l4}
+    tapvpwrvgnd_1 {VGND vss}
+    and2_1 {A wre B en7 X w7}
+    inv_1 {A w7 Y l7}
+    tapvpwrvgnd_1 {VPWR vdd}
+    and2_1 {A rder_open B en1 X g1}
+    and2_1 {A rder_open B en2 X g2}
+    and2_1 {A rder_open B en3 X g3}
+    and2_1 {A rder_open B en5 X g5}
+    and2_2 {A rder_open B en6 X g6}
+    tapvpwrvgnd_1 {VGND vss}
+    nand3_1 {A trim0 B trim1 C trim2 Y en1}
+    nand2_1 {A trim1 B trim2 Y en2}
+    o21ai_1 {A1 trim0 A2 trim1 B1 trim2 Y en3}
+    and2_1 {A wre B en1 X w1}
+    inv_1 {A w1 Y l1}
+    and2_1 {A wre B en2 X w2}
+    inv_1 {A w2 Y l2}
+    tapvpwrvgnd_1 {VPWR vdd}
+    and2_1 {A wre B en3 X w3}
+    inv_1 {A w3 Y l3}
+    tapvpwrvgnd_1 {VGND vss}
+    nor2b_2 {A trip B_N rder Y rder_open}
+    nand2_1 {A rder_open B vdd Y lead_b}
+    and2_4 {A lead B rder_open X rde}
+    buf_4 {A trip X sae}
+    tapvpwrvgnd_1 {VPWR vdd}
+    a21oi_1 {A1 trim0 A2 trim1 B1 trim2 Y en5}
+    nor2_1 {A trim1 B trim2 Y en6}
+    and2_1 {A wre B en5 X w5}
+    inv_1 {A w5 Y l5}
+    tapvpwrvgnd_1 {VGND vss}
+    and2_1 {A wre B en6 X w6}
+    inv_1 {A w6 Y l6}
+    tapvpwrvgnd_1 {VPWR vdd}
 }
 
 # Kit cell widths and the pin spots used, in the cell's own um
-# A pin whose spot stands above another pin of the cell takes a met1 jog to a free x (the third value).
-set stdcell_views {
-    tapvpwrvgnd_1 {0.46 {}}
-    nand3_1 {1.84 {A {1.615 1.19} B {1.155 1.19} C {0.235 1.19} Y {0.695 0.51}}}
-    nand2_1 {1.38 {A {1.145 1.19} B {0.225 1.19} Y {0.685 0.85}}}
-    o21ai_1 {1.84 {A1 {0.235 1.19} A2 {0.695 1.19} B1 {1.61 1.53} Y {1.155 1.87}}}
+# A third value moves the pin's via along metal 1 to a free x, because another pin stands below it.
+set kit_cells {
+    tapvpwrvgnd_1 {0.46 {VGND {0.23 0} VPWR {0.23 2.72}}}
     inv_1 {1.38 {A {0.445 1.19} Y {0.905 1.19}}}
-    a21oi_1 {1.84 {A1 {1.15 0.85} A2 {1.61 1.19} B1 {0.23 1.19} Y {0.23 1.87 0.69}}}
+    nand2_1 {1.38 {A {1.145 1.19} B {0.225 1.19} Y {0.685 0.85}}}
     nor2_1 {1.38 {A {1.15 1.19} B {0.23 1.19} Y {0.235 2.21 0.69}}}
+    nand3_1 {1.84 {A {1.615 1.19} B {1.155 1.19} C {0.235 1.19} Y {0.695 0.51}}}
     nor3_1 {1.84 {A {1.615 0.85} B {0.695 1.53} C {0.235 1.19} Y {0.235 2.21 1.155}}}
+    o21ai_1 {1.84 {A1 {0.235 1.19} A2 {0.695 1.19} B1 {1.61 1.53} Y {1.155 1.87}}}
+    a21oi_1 {1.84 {A1 {1.15 0.85} A2 {1.61 1.19} B1 {0.23 1.19} Y {0.23 1.87 0.69}}}
     and2_1 {2.30 {A {0.69 1.19} B {1.15 1.19} X {2.07 1.19}}}
     and2_2 {2.76 {A {0.69 1.19} B {1.15 1.19} X {2.07 1.19}}}
-    nor2b_2 {3.22 {A {0.695 1.19} B_N {2.995 1.19} Y {1.615 0.51}}}
-    clkbuf_4 {2.76 {A {0.69 1.19} X {2.53 1.19}}}
+    and2_4 {3.22 {A {0.28 1.19} B {0.79 1.19} X {3.0 1.19}}}
     buf_4 {2.76 {A {0.235 1.19} X {1.615 1.19}}}
-    inv_2 {1.38 {A {0.23 1.19} Y {0.69 1.19}}}
+    nor2b_2 {3.22 {A {0.695 1.19} B_N {2.995 1.19} Y {1.615 0.51}}}
 }
 
-set channel_stubs {}
-
-# Record a stub into the routing channel
-# A top stub comes down from a pin above the channel, a bottom stub comes up from below it.
-proc add_stub {net x y side} {
-    lappend ::channel_stubs [list $net $x $y $side]
+# Channel tracks, counted down from the kit row, for the nets with more than one stub.
+# No two nets that move in a read lie on neighbouring tracks where their spans meet.
+set tracks {
+    rder_open 0 en4 1 en1 1 g4 2 en7 2 g5 2 l3 2 trip 2 trim2 3 g7 4 w4 4 en2 4 w0 5 en3 5 vdd 6
+    l0 7 en5 7 l4 8 w2 8 trim1 9 w7 10 l2 10 l7 11 w3 11 trim0 12 wre 13 g1 14 en6 14 vss 15 g0 16
+    rbl 16 w5 17 g2 18 w6 18 l6 19 g3 20 pre_b 20 park 20 w1 21 g6 22 lead_b 22 l1 23 lead 23 l5 24
 }
 
-# Place a row of kit cells from x, y and record their pins
-# Each entry is a cell name and its pin nets. A pin on vdd is tied to the row's power rail.
-proc place_row {x y cells} {
+set stubs {}
+
+# Record where a net leaves for its channel track on metal 2
+proc stub {net x y} {
+    lappend ::stubs [list $net $x $y]
+}
+
+# Draw a replica column: group lines on metal 3 at its left, refresh lines at its right.
+# Group lines stand 1.3 um apart. At metal 3 spacing neighbouring group lines coupled 7 to 8 fF each way,
+# so a line's delay hung on whether its neighbours rose with it, and replica_steps on the extracted replica
+# gave a first code step of 1.41 at ff. Returns the column's right edge.
+proc replica_column {x groups} {
+    global cell_width cell_height
+    set lines [dict create]
+    set line_x [expr {$x + 0.4}]
+    foreach output [lsort -unique -integer $groups] {
+        dict set lines g$output $line_x
+        set line_x [expr {$line_x + 1.3}]
+    }
+    set cell_x [expr {$line_x - 0.7}]
+    set line_x [expr {$cell_x + $cell_width + 0.6}]
+    foreach group [lsort -unique -integer $groups] {
+        dict set lines w$group $line_x
+        dict set lines l$group [expr {$line_x + 0.7}]
+        set line_x [expr {$line_x + 1.4}]
+    }
+
+    # Stack the cells, every other row mirrored, and run each word line on metal 2 to its line
+    set rows [concat dummy $groups dummy]
+    set lowest [dict create]
+    for {set row 0} {$row < [llength $rows]} {incr row} {
+        set group [lindex $rows $row]
+        set cell [expr {$group eq "dummy" ? "dummy_cell" : "replica_cell"}]
+        set y [expr {$row * $cell_height}]
+        if {$row % 2} {
+            place $cell $cell_x [expr {$y + $cell_height}] v
+        } else {
+            place $cell $cell_x $y
+        }
+        if {$group eq "dummy"} continue
+        foreach {line offset} [list g[lsearch $::group_of_output $group] 0.26 w$group 2.77 l$group 2.245] {
+            set line_y [expr {$y + ($row % 2 ? $cell_height - $offset : $offset)}]
+            set line_x [dict get $lines $line]
+            via2 $line_x $line_y
+            rect m2 [expr {min($line_x, $cell_x)}] [expr {$line_y - 0.13}] [expr {max($line_x, $cell_x + $cell_width)}] [expr {$line_y + 0.13}]
+            if {![dict exists $lowest $line]} {
+                dict set lowest $line $line_y
+            }
+        }
+    }
+
+    # Take the lines up to the channel
+    set top [expr {[llength $rows] * $cell_height}]
+    dict for {line line_x} $lines {
+        rect m3 [expr {$line_x - 0.165}] [expr {[dict get $lowest $line] - 0.165}] [expr {$line_x + 0.165}] [expr {$top + 0.665}]
+        via2 $line_x [expr {$top + 0.5}]
+        stub $line $line_x [expr {$top + 0.5}]
+    }
+
+    # Take the bitline and supplies up; vss steps left over the word line contacts and rbl's pad stands higher
+    foreach {net offset step rise} {rbl 1.53 0 0.9 vss 1.16 -0.56 0.5 vdd 2.60 0 0.5} {
+        set line_x [expr {$cell_x + $offset}]
+        set y [expr {$top + $rise}]
+        rect m1 [expr {$line_x - 0.115}] [expr {$top - 0.2}] [expr {$line_x + 0.115}] [expr {$y + 0.13}]
+        rect m1 [expr {$line_x + $step}] [expr {$y - 0.13}] $line_x [expr {$y + 0.13}]
+        via [expr {$line_x + $step}] $y
+        stub $net [expr {$line_x + $step}] $y
+    }
+}
+
+# Draw a device with its gate contacted above the diffusion and led over the source to a metal 2 pad,
+# so that the gate and drain pads stand apart, and its source strapped down to the supply line
+proc device {type x y width length supply_y gate drain} {
+    lassign [mos $type $x $y $width $length] source drain_x rows
+    set pad_y [expr {$y + $width + 0.32}]
+    set gate_x [expr {$x + 0.285 + $length / 2.0}]
+    set half [expr {max(0.165, $length / 2.0)}]
+    rect poly [expr {$gate_x - $half}] [expr {$pad_y - 0.19}] [expr {$gate_x + $half}] [expr {$pad_y + 0.135}]
+    cut pc $gate_x $pad_y
+    rect li [expr {$source - 0.085}] [expr {$pad_y - 0.085}] [expr {$gate_x + 0.165}] [expr {$pad_y + 0.085}]
+    pin_pad $source $pad_y
+    pin_pad $drain_x [expr {$y + $width / 2.0}]
+    rect li [expr {$source - 0.085}] [expr {$supply_y - 0.085}] [expr {$source + 0.085}] [lindex $rows 0]
+    cut mcon $source $supply_y
+    stub $gate $source $pad_y
+    stub $drain $drain_x [expr {$y + $width / 2.0}]
+}
+
+# Draw the precharge, park, trip and lead devices in a row, pfets in one well tapped at its left end
+# and nfets tapped at their right end. Returns the x of the substrate tap.
+proc replica_devices {x supply_y} {
+    set y [expr {$supply_y + 0.7}]
+    foreach {net tap_type contact devices} {
+        vdd ntap nsc {pfet 1.0 0.15 pre_b rbl pfet 1.0 0.15 pre_b rbl pfet 1.0 0.15 pre_b rbl
+            pfet 1.0 0.15 pre_b rbl pfetlvt 1.5 0.35 rbl trip pfet 1.5 0.15 lead_b lead}
+        vss ptap psc {nfet 0.42 1.0 lead_b lead nfet 0.42 1.0 rbl trip nfet 0.42 0.15 park rbl
+            nfet 0.42 0.15 park rbl nfet 0.42 0.15 park rbl nfet 0.42 0.15 park rbl}
+    } {
+        set left $x
+        foreach {type width length gate drain} $devices {
+            device $type $x $y $width $length $supply_y $gate $drain
+            set x [expr {$x + 0.92 + $length}]
+        }
+        set right [expr {$x - 0.34}]
+        set tap [expr {$net eq "vdd" ? $left - 0.6 : $right + 0.5}]
+        if {$net eq "vdd"} {
+            rect nwell [expr {$tap - 0.4}] [expr {$supply_y - 0.4}] [expr {$right + 0.18}] [expr {$y + 1.68}]
+        }
+
+        # Tap the well or substrate on the supply line
+        rect $tap_type [expr {$tap - 0.205}] [expr {$supply_y - 0.205}] [expr {$tap + 0.205}] [expr {$supply_y + 0.205}]
+        cut $contact $tap $supply_y
+        rect li [expr {$tap - 0.085}] [expr {$supply_y - 0.165}] [expr {$tap + 0.085}] [expr {$supply_y + 0.165}]
+        cut mcon $tap $supply_y
+        rect m1 [expr {min($tap, $left) - 0.2}] [expr {$supply_y - 0.15}] [expr {max($tap, $right) + 0.2}] [expr {$supply_y + 0.15}]
+        via $tap $supply_y
+        stub $net $tap $supply_y
+        set x [expr {$right + 0.9}]
+    }
+    return $tap
+}
+
+# Draw the bitline load, one MIM plate below the devices, its bottom plate tied to the substrate tap's vss.
+# The top plate comes out on metal 4 to a via that stands clear of the plate by the 1.34 um that unrelated
+# metal 3 must keep.
+proc replica_load {x y tap supply_y} {
+    set right [expr {$x + 20.8}]
+    set top [expr {$y + 20.8}]
+    rect m3 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$right + 0.14}] [expr {$top + 0.14}]
+    rect mimcap $x $y $right $top
+    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$right - 0.2}] [expr {$top - 0.2}]
+    rect m4 $x $y $right $top
+
+    set landing_x [expr {$x - 1.8}]
+    set landing_y [expr {$top - 0.5}]
+    rect m4 [expr {$landing_x - 0.25}] [expr {$landing_y - 0.25}] $x [expr {$landing_y + 0.25}]
+    cut via3 $landing_x $landing_y 0.32
+    rect m3 [expr {$landing_x - 0.25}] [expr {$landing_y - 0.25}] [expr {$landing_x + 0.25}] [expr {$landing_y + 0.25}]
+    via2 $landing_x $landing_y
+    stub rbl $landing_x $landing_y
+
+    via2 $tap $supply_y
+    rect m3 [expr {$tap - 0.25}] [expr {$y + 20.4}] [expr {$tap + 0.25}] $supply_y
+}
+
+# Place the kit row from x, y and pad the pins; a pin on vdd is tied to the power rail above it
+proc kit_row {x y cells} {
     foreach {name nets} $cells {
-        lassign [dict get $::stdcell_views $name] width pins
-        box {*}[lmap value [list $x $y $x $y] {format %.3fum $value}]
-        getcell sky130_fd_sc_hd__$name
+        lassign [dict get $::kit_cells $name] width pins
+        place ${::kit}__$name $x $y
         foreach {pin net} $nets {
-            lassign [dict get $pins $pin] pin_x pin_y jog_x
+            lassign [dict get $pins $pin] pin_x pin_y jog
             set pin_x [expr {$x + $pin_x}]
             set pin_y [expr {$y + $pin_y}]
-            if {$net eq "vdd"} {
-                paint_at viali $pin_x $pin_y 0.085 0.085
-                paint_rect metal1 [expr {$pin_x - 0.115}] [expr {$pin_y - 0.145}] \
-                    [expr {$pin_x + 0.115}] [expr {$y + 2.6}]
-            } elseif {$jog_x ne ""} {
-                set jog_x [expr {$x + $jog_x}]
-                paint_at viali $pin_x $pin_y 0.085 0.085
-                paint_rect metal1 [expr {$pin_x - 0.145}] [expr {$pin_y - 0.115}] \
-                    [expr {$jog_x + 0.16}] [expr {$pin_y + 0.115}]
-                met1_to_met2 $jog_x $pin_y
-                add_stub $net $jog_x $pin_y top
+            if {$pin in {VGND VPWR}} {
+                via $pin_x $pin_y
+            } elseif {$net eq "vdd"} {
+                cut mcon $pin_x $pin_y
+                rect m1 [expr {$pin_x - 0.115}] [expr {$pin_y - 0.145}] [expr {$pin_x + 0.115}] [expr {$y + 2.6}]
+                continue
+            } elseif {$jog ne ""} {
+                cut mcon $pin_x $pin_y
+                set jog [expr {$x + $jog}]
+                rect m1 [expr {min($pin_x, $jog) - 0.145}] [expr {$pin_y - 0.13}] [expr {max($pin_x, $jog) + 0.145}] [expr {$pin_y + 0.13}]
+                set pin_x $jog
+                via $pin_x $pin_y
             } else {
-                li_to_met2 $pin_x $pin_y [expr {$pin_y - $y < 0.6 ? "wide" : "tall"}]
-                add_stub $net $pin_x $pin_y top
+                cut mcon $pin_x $pin_y
+                via $pin_x $pin_y [expr {$pin_y - $y < 0.6 ? "wide" : "tall"}]
             }
+            stub $net $pin_x $pin_y
         }
         set x [expr {$x + $width}]
     }
     return $x
 }
 
-# Route every recorded stub through a channel whose top track is at top_y
-# Tracks are met1 across and stubs met2 up and down. A top stub and a bottom stub whose pads are closer
-# than met2 spacing (0.4 um apart) must not overlap in y, so the top one's net takes the higher track.
-# Ports run out to left_x.
-proc route_channel {top_y left_x ports} {
-    set pitch 0.46
+# Join each net's stubs on metal 2 to its metal 1 track in the channel below the kit row.
+# A port is labelled at its leftmost stub.
+proc channel {top ports} {
     set nets [dict create]
-    foreach stub $::channel_stubs {
-        dict lappend nets [lindex $stub 0] $stub
+    foreach stub [lsort -real -index 1 $::stubs] {
+        dict lappend nets [lindex $stub 0] [lrange $stub 1 2]
     }
-
-    # Find the span of each net
-    set spans {}
-    dict for {net stubs} $nets {
-        set xs [lmap stub $stubs {lindex $stub 1}]
-        if {$net in $ports} {
-            lappend xs $left_x
-        }
-        lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-    }
-    set spans [lsort -real -index 1 $spans]
-
-    # Order nets whose stubs pass each other
-    set above [dict create]
-    foreach first $::channel_stubs {
-        foreach second $::channel_stubs {
-            lassign $first net_a x_a y_a side_a
-            lassign $second net_b x_b y_b side_b
-            if {$net_a eq $net_b || abs($x_a - $x_b) >= 0.4} continue
-            if {$side_a eq $side_b} {
-                error "stubs of $net_a and $net_b at x $x_a and $x_b collide"
+    dict for {net points} $nets {
+        if {[llength $points] > 1} {
+            set y [expr {$top - 0.46 * [dict get $::tracks $net]}]
+            set xs [lmap point $points {lindex $point 0}]
+            rect m1 [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.13}] [expr {[lindex $xs end] + 0.16}] [expr {$y + 0.13}]
+            foreach point $points {
+                lassign $point x stub_y
+                via $x $y
+                track $x [expr {min($y, $stub_y)}] [expr {max($y, $stub_y)}]
             }
-            if {$side_a eq "top"} {
-                dict lappend above $net_b $net_a
-            }
-        }
-    }
-
-    # Pack nets onto tracks from the top
-    set track_of [dict create]
-    set track 0
-    while {[dict size $track_of] < [llength $spans]} {
-        set track_end -1e9
-        set placed 0
-        foreach span $spans {
-            lassign $span net left right
-            if {[dict exists $track_of $net] || $left < $track_end + 0.5} continue
-            set ready 1
-            if {[dict exists $above $net]} {
-                foreach other [dict get $above $net] {
-                    if {![dict exists $track_of $other] || [dict get $track_of $other] >= $track} {
-                        set ready 0
-                    }
-                }
-            }
-            if {!$ready} continue
-            dict set track_of $net $track
-            set track_end $right
-            set placed 1
-        }
-        if {!$placed} {
-            error "the channel's stub order has a cycle"
-        }
-        incr track
-    }
-    set track_count $track
-
-    # Draw tracks, stubs and ports
-    foreach span $spans {
-        lassign $span net left right
-        set track_y [expr {$top_y - [dict get $track_of $net] * $pitch}]
-        met1_horizontal $track_y $left $right
-        foreach stub [dict get $nets $net] {
-            lassign $stub - x y
-            met1_to_met2 $x $track_y
-            met2_vertical $x $y $track_y
         }
         if {$net in $ports} {
-            label_port $net metal1 $left_x [expr {$track_y - 0.13}] [expr {$left_x + 0.3}] [expr {$track_y + 0.13}]
+            lassign [lindex $points 0] x y
+            pin $net m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
         }
     }
-    return [expr {$top_y - ($track_count - 1) * $pitch}]
-}
-
-# Label a port on metal
-proc label_port {net layer x1 y1 x2 y2} {
-    box {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3fum $value}]
-    label $net FreeSans 0.2 0 0 0 c $layer
-    port make
-    puts [format "replica: port %s on %s at x %.3f, y %.3f to %.3f" $net $layer $x1 $y1 $y2]
-}
-
-# Draw a MIM capacitor with its lower left plate corner at x, y
-# The top plate comes out on met4 to the left, and its via3 stands clear of the plate by the 1.34 um that
-# unrelated met3 must keep. Returns the top plate's met3 landing as x y.
-proc draw_mim {x y side} {
-    set right [expr {$x + $side}]
-    set top [expr {$y + $side}]
-    paint_rect metal3 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$right + 0.14}] [expr {$top + 0.14}]
-    paint_rect mimcap $x $y $right $top
-    paint_rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$right - 0.2}] [expr {$top - 0.2}]
-    paint_rect metal4 $x $y $right $top
-
-    # Take the top plate out to met3
-    set landing_x [expr {$x - 1.8}]
-    set landing_y [expr {$top - 0.5}]
-    paint_rect metal4 [expr {$landing_x - 0.25}] [expr {$landing_y - 0.25}] $x [expr {$landing_y + 0.25}]
-    paint_at via3 $landing_x $landing_y 0.16 0.16
-    paint_at metal3 $landing_x $landing_y 0.25 0.25
-    return [list $landing_x $landing_y]
-}
-
-# Draw the precharge, trip and lead devices with their supply lines
-# The pfets share one well, tied at its left end, and the nfets a substrate tap at their right end.
-# Returns the x of the substrate tap.
-proc draw_devices {x supply_y device_y} {
-    set pfet_left $x
-    foreach {type width length gate drain} {
-        pfet 1.0 0.15 pre_b rbl
-        pfet 1.0 0.15 pre_b rbl
-        pfet 1.0 0.15 pre_b rbl
-        pfet 1.0 0.15 pre_b rbl
-        pfetlvt 1.5 0.35 rbl trip
-        pfet 1.5 0.15 lead_b lead
-    } {
-        lassign [draw_mos $type $x $device_y $width $length $supply_y] gate_x gate_y drain_x drain_y
-        add_stub $gate $gate_x $gate_y bottom
-        add_stub $drain $drain_x $drain_y bottom
-        set x [expr {$x + 0.92 + $length}]
-    }
-    set pfet_right [expr {$x - 0.34}]
-
-    # Tie the well to the vdd line
-    set tap_x [expr {$pfet_left - 0.6}]
-    paint_at nsubdiff $tap_x $supply_y 0.205 0.205
-    paint_at nsubdiffcont $tap_x $supply_y 0.085 0.085
-    paint_at locali $tap_x $supply_y 0.085 0.165
-    paint_at viali $tap_x $supply_y 0.085 0.085
-    paint_rect nwell [expr {$tap_x - 0.4}] [expr {$supply_y - 0.4}] [expr {$pfet_right + 0.18}] [expr {$device_y + 1.68}]
-    paint_rect metal1 [expr {$tap_x - 0.2}] [expr {$supply_y - 0.15}] $pfet_right [expr {$supply_y + 0.15}]
-    met1_to_met2 $tap_x $supply_y
-    add_stub vdd $tap_x $supply_y bottom
-
-    # Draw the nfets
-    set x [expr {$pfet_right + 0.9}]
-    set nfet_left $x
-    foreach {length gate drain} {
-        0.15 park rbl
-        0.15 park rbl
-        0.15 park rbl
-        0.15 park rbl
-        1.0 rbl trip
-        1.0 lead_b lead
-    } {
-        lassign [draw_mos nfet $x $device_y 0.42 $length $supply_y] gate_x gate_y drain_x drain_y
-        add_stub $gate $gate_x $gate_y bottom
-        add_stub $drain $drain_x $drain_y bottom
-        set x [expr {$x + 0.92 + $length}]
-    }
-    set nfet_right [expr {$x - 0.34}]
-
-    # Tie the substrate to the vss line
-    set tap_x [expr {$nfet_right + 0.5}]
-    paint_at psubdiff $tap_x $supply_y 0.205 0.205
-    paint_at psubdiffcont $tap_x $supply_y 0.085 0.085
-    paint_at locali $tap_x $supply_y 0.085 0.165
-    paint_at viali $tap_x $supply_y 0.085 0.085
-    paint_rect metal1 $nfet_left [expr {$supply_y - 0.15}] [expr {$tap_x + 0.2}] [expr {$supply_y + 0.15}]
-    met1_to_met2 $tap_x $supply_y
-    add_stub vss $tap_x $supply_y bottom
-    return $tap_x
-}
-
-# Draw the bitline load below the devices
-# Its bottom plate reaches up to the vss line at the substrate tap.
-proc draw_load {x y tap_x supply_y} {
-    lassign [draw_mim $x $y 20.8] landing_x landing_y
-    met2_to_met3 $landing_x $landing_y
-    add_stub rbl $landing_x $landing_y bottom
-    met2_to_met3 $tap_x $supply_y
-    paint_rect metal3 [expr {$tap_x - 0.25}] [expr {$y + 20.4}] [expr {$tap_x + 0.25}] $supply_y
-}
-
-# Place the kit cells of the trim gating, read stop, word line lead, SAE buffer and refresh drivers
-# Returns the row's right edge.
-proc draw_gating_row {y} {
-    set taps {}
-    set x 0.0
-    foreach group {
-        {tapvpwrvgnd_1 {}
-         buf_4 {A wre X refresh_wwl}
-         inv_2 {A refresh_wwl Y refresh_lcl}
-         and2_2 {A rder_open B vdd X out0}
-         and2_1 {A rder_open B en1 X out1}
-         and2_1 {A rder_open B en2 X out2}}
-        {tapvpwrvgnd_1 {}
-         and2_1 {A rder_open B en3 X out3}
-         and2_1 {A rder_open B en4 X out4}
-         and2_1 {A rder_open B en5 X out5}
-         and2_2 {A rder_open B en6 X out6}}
-        {tapvpwrvgnd_1 {}
-         and2_2 {A rder_open B en7 X out7}
-         nand3_1 {A trim0 B trim1 C trim2 Y en1}
-         nand2_1 {A trim1 B trim2 Y en2}
-         o21ai_1 {A1 trim0 A2 trim1 B1 trim2 Y en3}
-         inv_1 {A trim2 Y en4}}
-        {tapvpwrvgnd_1 {}
-         a21oi_1 {A1 trim0 A2 trim1 B1 trim2 Y en5}
-         nor2_1 {A trim1 B trim2 Y en6}
-         nor3_1 {A trim0 B trim1 C trim2 Y en7}
-         nor2b_2 {A sae B_N rder Y rder_open}}
-        {tapvpwrvgnd_1 {}
-         nand2_1 {A rder_open B vdd Y lead_b}
-         clkbuf_4 {A lead X rde}
-         buf_4 {A trip X sae}
-         tapvpwrvgnd_1 {}}
-    } {
-        lappend taps [expr {$x + 0.23}]
-        set x [place_row $x $y $group]
-    }
-
-    # Take the supplies down over two taps
-    foreach {net tap rail_y} [list vdd [lindex $taps 1] [expr {$y + 2.72}] vss [lindex $taps 2] $y] {
-        met1_to_met2 $tap $rail_y
-        add_stub $net $tap $rail_y top
-    }
-
-    # Label the supply ports on the rails
-    paint_rect metal1 0 [expr {$y - 0.24}] $x [expr {$y + 0.24}]
-    paint_rect metal1 0 [expr {$y + 2.48}] $x [expr {$y + 2.96}]
-    label_port vss metal1 0 [expr {$y - 0.24}] 0.4 [expr {$y + 0.24}]
-    label_port vdd metal1 0 [expr {$y + 2.48}] 0.4 [expr {$y + 2.96}]
-    return $x
-}
-
-# Replica cell geometry, as the core cells draw it
-# Word lines run on met2 across the cell, and the bitline and supplies on met1 up it.
-set core_word_lines {rwl 0.26 lcl 2.245 wwl 2.77}
-set core_bit_lines {vss 1.16 rbl 1.53 vdd 2.60}
-
-# Place a replica or dummy cell, mirrored rows upside down so that neighbours share their contact rows
-proc place_core_cell {kind x y mirror} {
-    box {*}[lmap value [list $x $y $x $y] {format %.3fum $value}]
-    if {$mirror} {
-        getcell ${kind}_cell v
-    } else {
-        getcell ${kind}_cell
-    }
-}
-
-# Decoder output to group line
-# Entry i is the group whose cells decoder output i drives.
-set group_of_output {0 1 2 3 4 5 6 7}
-
-# Replica cells in two columns, listed from the bottom
-# Each column has a dummy row at each end.
-set column_groups {
-    {0 0 0 0 0 0 0 0 4 4 4 4 7 7 7 7 7 7 7 7}
-    {1 1 2 2 2 3 3 3 5 5 5 5 5 6 6 6 6 6 6}
-}
-
-# Draw one column of replica cells with its bus on the left
-# The bus carries the column's group lines and both refresh lines on met3, and each cell's word lines
-# reach it on met2. Every bus line, the bitline and the supplies leave the top as channel stubs.
-# Returns the column's right edge and top.
-proc draw_cell_column {x y groups} {
-    set width $::cell_width
-    set height $::cell_height
-    set lines [lsort -unique -integer $groups]
-    set bus {}
-    foreach group $lines {
-        set output [lsearch -exact $::group_of_output $group]
-        lappend bus g$group out$output
-    }
-    lappend bus wwl refresh_wwl lcl refresh_lcl
-
-    # Space the bus lines, group lines twice as far apart as the rest
-    # At met3 spacing, neighbouring group lines coupled 7 to 8 fF each way, so a line's delay hung on
-    # whether its neighbours rose with it, and replica_steps on the extracted replica gave a first code
-    # step of 1.41 at ff. vss shields in the gap loaded every line and closed the steps to 1.16 at ff.
-    set bus_x [dict create]
-    set line_x [expr {$x + 0.4}]
-    set previous ""
-    foreach {name net} $bus {
-        if {[string match g* $previous] && [string match g* $name]} {
-            set line_x [expr {$line_x + 1.3}]
-        } elseif {$previous ne ""} {
-            set line_x [expr {$line_x + 0.7}]
-        }
-        dict set bus_x $name $line_x
-        set previous $name
-    }
-    set cell_x [expr {$line_x + 0.6}]
-
-    # Place cells and dummies, every other row mirrored
-    set rows [concat dummy $groups dummy]
-    set row_y $y
-    set index 0
-    foreach row $rows {
-        set mirror [expr {$index % 2}]
-        place_core_cell [expr {$row eq "dummy" ? "dummy" : "replica"}] $cell_x $row_y $mirror
-        if {$row ne "dummy"} {
-            foreach {name line} [list g$row rwl wwl wwl lcl lcl] {
-                set line_y [dict get $::core_word_lines $line]
-                if {$mirror} {
-                    set line_y [expr {$height - $line_y}]
-                }
-                set line_y [expr {$row_y + $line_y}]
-                set via_x [dict get $bus_x $name]
-                paint_rect metal2 [expr {$via_x - 0.185}] [expr {$line_y - 0.13}] $cell_x [expr {$line_y + 0.13}]
-                paint_at metal2 $via_x $line_y 0.185 0.14
-                paint_at via2 $via_x $line_y 0.14 0.14
-                paint_at metal3 $via_x $line_y 0.165 0.165
-            }
-        }
-        set row_y [expr {$row_y + $height}]
-        incr index
-    }
-    set top $row_y
-
-    # Take the bus lines up to the channel
-    foreach {name net} $bus {
-        set via_x [dict get $bus_x $name]
-        paint_rect metal3 [expr {$via_x - 0.165}] $y [expr {$via_x + 0.165}] [expr {$top + 0.5}]
-        met2_to_met3 $via_x [expr {$top + 0.5}]
-        add_stub $net $via_x [expr {$top + 0.5}] bottom
-    }
-
-    # Take the bitline and supplies up to the channel
-    # vss steps left over the word line contacts and the bitline's pad stands higher, because the two
-    # lines are too close for pads side by side.
-    foreach {line net step rise} {rbl rbl 0 0.9 vss vss -0.56 0.5 vdd vdd 0 0.5} {
-        set line_x [expr {$cell_x + [dict get $::core_bit_lines $line]}]
-        set pad_x [expr {$line_x + $step}]
-        set pad_y [expr {$top + $rise}]
-        paint_rect metal1 [expr {$line_x - 0.115}] [expr {$top - 0.2}] [expr {$line_x + 0.115}] [expr {$pad_y + 0.13}]
-        met1_horizontal $pad_y $pad_x $line_x
-        met1_to_met2 $pad_x $pad_y
-        add_stub $net $pad_x $pad_y bottom
-    }
-    return [list [expr {$cell_x + $width}] $top]
 }
 
 # Draw and write the cells and the column
@@ -962,39 +760,26 @@ puts "core: drew column"
 gds write build/layout/column.gds
 puts "core: wrote build/layout/column.gds"
 
-# Draw and write the replica
-addpath $replica_stdcells
+# Draw the replica: cell columns, devices over their load, then the kit row over the channel
 new_cell replica
-
-# Draw the replica cells
-set x 0.0
-set cells_top 0.0
-foreach groups $column_groups {
-    lassign [draw_cell_column $x 0.0 $groups] x top
-    set cells_top [expr {max($top, $cells_top)}]
+foreach groups $column_groups x {0 20} {
+    replica_column $x $groups
 }
-set channel_bottom [expr {$cells_top + 1.5}]
-set channel_tracks 22
-
-# Draw the analog parts
-# The devices stand 2.4 um right of the cells to keep nwell spacing from the cells' wells.
-set device_x [expr {$x + 2.4}]
+set channel_bottom [expr {22 * $cell_height + 1.5}]
 set supply_y [expr {$channel_bottom - 3.2}]
-set tap_x [draw_devices $device_x $supply_y [expr {$supply_y + 0.7}]]
-draw_load [expr {$device_x + 2.5}] [expr {$supply_y - 22.0}] $tap_x $supply_y
+set tap [replica_devices 51.36 $supply_y]
+replica_load 53.86 [expr {$supply_y - 22.0}] $tap $supply_y
+set channel_top [expr {$channel_bottom + 0.46 * [tcl::mathfunc::max {*}[dict values $tracks]]}]
+set row_y [expr {$channel_top + 0.51}]
+set right [kit_row 0 $row_y $row_cells]
+channel $channel_top {rder wre trim0 trim1 trim2 pre_b park sae rde}
 
-# Place the kit cells and route to them
-set row_y [expr {$channel_bottom + ($channel_tracks - 1) * 0.46 + 0.51}]
-draw_gating_row $row_y
-set lowest [route_channel [expr {$row_y - 0.51}] 0 {rder wre trim0 trim1 trim2 pre_b park sae rde}]
-puts "replica: channel bottom track at $lowest, floor plan allows $channel_bottom"
-if {$lowest < $channel_bottom - 0.01} {
-    error "the channel needs more tracks than the floor plan gives"
+# Label the supplies on the kit row's rails
+foreach {net y} [list vss $row_y vdd [expr {$row_y + 2.72}]] {
+    rect m1 0 [expr {$y - 0.24}] 0.4 [expr {$y + 0.24}]
+    pin $net m1 0 [expr {$y - 0.24}] 0.4 [expr {$y + 0.24}]
 }
-
-# Write the layout
-select top cell
-units microns
+save_cell replica
 gds write build/layout/replica.gds
-puts "replica: wrote build/layout/replica.gds, [box values] um"
+puts "core: wrote build/layout/replica.gds, [format %.2f $right] um wide"
 quit -noprompt
