@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists layout extract test sim-typ corners trim-search trim-logic trim-flow datasheet column-lvs model-check clean
+.PHONY: all netlists layout extract test sim-typ corners profile trim-search trim-logic trim-flow datasheet column-lvs model-check clean
 
 CORNER ?= tt
 CONFIG := signoff/newel_sram.toml
@@ -27,6 +27,10 @@ sim-typ: netlists layout extract
 # Every row at every corner, with mismatch
 corners: netlists layout extract
 	signoff run $(CONFIG)
+
+# Supply current of each block on its own supply at typical, at the kept code or at CODE=N
+profile: netlists layout extract
+	PROFILE_CODE=$(CODE) signoff sim $(CONFIG) profile --corner tt
 
 # Trim search on the model of one corner, from that corner's own block runs
 trim-search: netlists layout extract
