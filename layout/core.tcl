@@ -505,6 +505,7 @@ set row_cells {
     tapvpwrvgnd_1 {VGND vss}
     nor2b_2 {A trip B_N rder Y rder_open}
     nand2_1 {A rder_open B vdd Y lead_b}
+    fill_2 {}
     and2_4 {A lead B rder_open X rde}
     buf_4 {A trip X sae}
     tapvpwrvgnd_1 {VPWR vdd}
@@ -522,6 +523,7 @@ set row_cells {
 # A third value moves the pin's via along metal 1 to a free x, because another pin stands below it.
 set kit_cells {
     tapvpwrvgnd_1 {0.46 {VGND {0.23 0} VPWR {0.23 2.72}}}
+    fill_2 {0.92 {}}
     inv_1 {1.38 {A {0.445 1.19} Y {0.905 1.19}}}
     nand2_1 {1.38 {A {1.145 1.19} B {0.225 1.19} Y {0.685 0.85}}}
     nor2_1 {1.38 {A {1.15 1.19} B {0.23 1.19} Y {0.235 2.21 0.69}}}
