@@ -17,6 +17,13 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Paint several boxes of one layer, each given as x1 y1 x2 y2
+proc rects {layer boxes} {
+    foreach {x1 y1 x2 y2} $boxes {
+        rect $layer $x1 $y1 $x2 $y2
+    }
+}
+
 proc cut {layer x y {size 0.17}} {
     set h [expr {$size / 2.0}]
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
@@ -49,14 +56,10 @@ proc cell_devices {} {
     global m4_length
 
     # Draw the nfet column, bottom to top: M7 M1, then M2 M5 M6
-    rect ndiff 0.95 -0.145 1.37 0.365
-    rect ndiff 0.95 0.365 1.79 1.05
-    rect ndiff 0.95 1.32 1.37 2.395
-    rect ndiff 0.95 2.395 1.79 3.17
+    rects ndiff {0.95 -0.145 1.37 0.365  0.95 0.365 1.79 1.05  0.95 1.32 1.37 2.395  0.95 2.395 1.79 3.17}
 
     # Draw the pfet column, M3 then M4
-    rect pdiff 2.39 0.155 2.81 1.015
-    rect pdiff 2.39 1.015 3.23 2.14
+    rects pdiff {2.39 0.155 2.81 1.015  2.39 1.015 3.23 2.14}
     rect nwell 2.21 -0.025 3.41 3.05
 
     # Tap the wells
@@ -64,26 +67,20 @@ proc cell_devices {} {
     rect ntap 2.39 2.45 2.81 2.85
 
     # Draw the rwl gate (M7)
-    rect poly 0.07 0.14 1.50 0.29
-    rect poly 0.07 0.125 0.40 0.395
+    rects poly {0.07 0.14 1.50 0.29  0.07 0.125 0.40 0.395}
 
     # Draw the X gate (M1 and the long M3)
-    rect poly 0.51 0.615 1.90 0.765
-    rect poly 0.51 0.605 0.84 0.875
-    rect poly 1.90 0.44 2.94 0.94
+    rects poly {0.51 0.615 1.90 0.765  0.51 0.605 0.84 0.875  1.90 0.44 2.94 0.94}
 
     # Draw the Q gate (M2 and M4)
     set half [expr {$m4_length / 2.0}]
-    rect poly 0.82 1.605 1.90 1.755
-    rect poly 1.90 1.50 2.23 1.77
+    rects poly {0.82 1.605 1.90 1.755  1.90 1.50 2.23 1.77}
     rect poly 2.10 [expr {1.68 - $half}] 3.36 [expr {1.68 + $half}]
 
     # Draw the lcl gate (M5, low threshold) and the wwl gate (M6)
-    rect poly 0.07 2.17 1.50 2.32
-    rect poly 0.07 2.11 0.40 2.38
+    rects poly {0.07 2.17 1.50 2.32  0.07 2.11 0.40 2.38}
     rect nfetlvt 0.95 2.17 1.37 2.32
-    rect poly 0.07 2.735 1.92 2.885
-    rect poly 0.07 2.635 0.40 2.905
+    rects poly {0.07 2.735 1.92 2.885  0.07 2.635 0.40 2.905}
 
     # Cut the diffusion and poly contacts
     foreach y {0 0.43 0.905 1.465 1.995 2.46 3.025} { cut ndc 1.16 $y }
@@ -94,32 +91,22 @@ proc cell_devices {} {
     cut pc 2.065 1.635
 
     # Join Q's drains to the M2/M4 gate through the gap
-    rect li 0.995 0.345 2.685 0.515
-    rect li 2.515 0.135 2.685 0.515
-    rect li 1.98 0.345 2.15 1.72
-    rect li 1.90 1.55 2.23 1.72
+    rects li {0.995 0.345 2.685 0.515  2.515 0.135 2.685 0.515  1.98 0.345 2.15 1.72  1.90 1.55 2.23 1.72}
 
     # Join QB
     rect li 0.995 1.91 2.765 2.08
 
     # Take X from M5 and M6 down the left side to the M1/M3 gate
-    rect li 0.59 2.375 1.325 2.545
-    rect li 0.59 0.575 0.76 2.545
+    rects li {0.59 2.375 1.325 2.545  0.59 0.575 0.76 2.545}
 
     # Pad the sources, taps and shared bitline rows
-    rect li 1.075 0.74 1.245 1.07
-    rect li 1.075 1.30 1.245 1.63
-    rect li 2.515 0.915 2.685 1.245
-    rect li 0.185 1.185 0.355 1.515
-    rect li 2.515 2.485 2.685 2.815
-    rect li 0.995 -0.085 1.695 0.085
+    rects li {1.075 0.74 1.245 1.07  1.075 1.30 1.245 1.63  2.515 0.915 2.685 1.245}
+    rects li {0.185 1.185 0.355 1.515  2.515 2.485 2.685 2.815  0.995 -0.085 1.695 0.085}
     rect li 0.995 2.94 1.325 3.11
     foreach y {0.26 2.245 2.77} { word_line_contact $y }
 
     # Run vss, rbl and the cell supply on metal 1
-    rect m1 1.045 -0.145 1.275 3.17
-    rect m1 1.415 -0.145 1.645 3.17
-    rect m1 2.485 -0.145 2.715 3.17
+    rects m1 {1.045 -0.145 1.275 3.17  1.415 -0.145 1.645 3.17  2.485 -0.145 2.715 3.17}
     cut mcon 1.16 0.905
     cut mcon 1.53 0
     cut mcon 2.60 2.65
@@ -149,15 +136,12 @@ proc draw_bitcell {} {
     pin vdda m1 2.485 1.2 2.715 1.5
 }
 
-# Replica cell: ports rbl rwl wwl lcl vdd vss, pitch 3.45 x 3.025 um, stacked as the bitcell.
-# QB, M2's source and drain, and M4's drain sit on vdd; M6's drain (the write bitline) sits on vss.
-# There is no write bitline track, and x = 1.785 to 2.015 um is free on metal 1.
+# Replica cell: ports rbl rwl wwl lcl vdd vss, with QB and M2 on vdd and M6's drain on vss
 proc draw_replica_cell {} {
     cell_devices
 
     # Tie QB and M2 to vdd
-    rect li 1.075 1.30 1.245 2.08
-    rect li 2.515 0.915 2.685 2.08
+    rects li {1.075 1.30 1.245 2.08  2.515 0.915 2.685 2.08}
     cut mcon 2.60 1.08
 
     # Tie the write bitline contact to vss
@@ -171,19 +155,13 @@ proc draw_replica_cell {} {
     pin vdd m1 2.485 1.2 2.715 1.5
 }
 
-# Dummy cell for the ends of a replica column: ports rbl vdd vss, pitch 3.45 x 3.025 um.
-# Every gate, source and drain is on vss except M7's drain on rbl, so it loads rbl as an
-# unselected cell does. Its nwell tap stays on the supply track (vdd), because the nwell runs
-# on into the neighbouring replica cell. Word lines end at the cell's own metal 1 strap to vss,
-# and there is no metal 2. Its other six devices have source and drain on vss, so LVS drops
-# them and a schematic of M7 alone matches.
+# Dummy cell: ports rbl vdd vss. Every terminal but M7's drain is on vss, so it loads rbl as an unselected
+# cell does. Its nwell tap stays on vdd, because the well runs on into the neighbouring replica cell.
 proc draw_dummy_cell {} {
     cell_devices
 
     # Tie Q, QB, X and the inverter supply to vss
-    rect li 1.075 0.345 1.245 2.08
-    rect li 2.515 0.915 2.685 2.08
-    rect li 0.185 1.27 0.76 1.44
+    rects li {1.075 0.345 1.245 2.08  2.515 0.915 2.685 2.08  0.185 1.27 0.76 1.44}
     cut mcon 1.16 1.465
     cut mcon 1.16 3.025
 
@@ -195,8 +173,7 @@ proc draw_dummy_cell {} {
     pin vdd m1 2.485 1.2 2.715 1.5
 }
 
-# Draw one transistor with a vertical gate.
-# Returns the x of its left and right contact columns and the y of their contacts.
+# Draw one transistor with a vertical gate; returns the x of its source and drain contacts and their rows
 proc mos {type x y w l} {
     set diff [expr {$type eq "nfet" ? "ndiff" : "pdiff"}]
     set contact [expr {$type eq "nfet" ? "ndc" : "pdc"}]
@@ -272,40 +249,32 @@ proc place {cell x y {orientation ""}} {
     }
 }
 
-# Column: ports din clk pre_b park sae dout, rwl/wwl/lcl 0 to 15 at both edges, vdd vdda vss.
-# Three rows of periphery (write driver, output flop, precharge and sense devices) sit below
-# 16 bitcells whose bottom row starts at y = 10.1 um.
+# Column: three rows of periphery (write driver, output flop, precharge and sense) below 16 bitcells
 proc draw_column {} {
     global cell_width cell_height kit
 
     # Start the cells 1.3 um above the sense row's nwell (vdd), apart from their own (vdda)
     set base 10.1
 
-    # Place the write driver row: data flop, then the nor2 that drives wbl
-    place ${kit}__tapvpwrvgnd_1 0 0
-    place ${kit}__dfxbp_1 0.46 0
-    place ${kit}__nor2_2 9.20 0
-    place ${kit}__tapvpwrvgnd_1 11.50 0
-
-    # Place the output row, flipped onto the shared vdd rail
-    place ${kit}__tapvpwrvgnd_1 0 5.44 v
-    place ${kit}__dfxtp_1 0.46 5.44 v
-    place ${kit}__buf_2 7.82 5.44 v
-    place ${kit}__tapvpwrvgnd_1 9.66 5.44 v
+    # Place the write driver row (data flop, then the nor2 that drives wbl), the output row flipped onto
+    # the shared vdd rail, and the taps of the precharge and sense row
+    foreach {cell x y orientation} {
+        tapvpwrvgnd_1 0 0 {}  dfxbp_1 0.46 0 {}  nor2_2 9.20 0 {}  tapvpwrvgnd_1 11.50 0 {}
+        tapvpwrvgnd_1 0 5.44 v  dfxtp_1 0.46 5.44 v  buf_2 7.82 5.44 v  tapvpwrvgnd_1 9.66 5.44 v
+        tapvpwrvgnd_1 0 5.44 {}  tapvpwrvgnd_1 11.50 5.44 {}
+    } {
+        place ${kit}__$cell $x $y $orientation
+    }
 
     # Lay the precharge and sense row on the kit's rail pitch
-    place ${kit}__tapvpwrvgnd_1 0 5.44
-    place ${kit}__tapvpwrvgnd_1 11.50 5.44
-    rect m1 0 5.20 11.96 5.68
-    rect m1 0 7.92 11.96 8.40
+    rects m1 {0 5.20 11.96 5.68  0 7.92 11.96 8.40}
     rect nwell 0 6.745 11.96 8.76
 
     # Draw the sense inverter, a low-threshold pfet and a long nfet on one gate (rbl).
     # This row's nfets sit low so that their n implant merges with the output row's.
     set sense_n [mos nfet 1.0 5.755 0.42 1.0]
     set sense_p [mos pfetlvt 1.325 7.0 1.5 0.35]
-    rect poly 1.61 6.305 1.96 6.87
-    rect poly 1.62 6.505 1.95 6.775
+    rects poly {1.61 6.305 1.96 6.87  1.62 6.505 1.95 6.775}
     cut pc 1.785 6.64
     rect li 1.62 6.555 1.95 6.725
     cut mcon 1.785 6.64
@@ -313,12 +282,10 @@ proc draw_column {} {
 
     # Draw the precharge pfet (pre_b) and the park nfet (park), gates contacted on the source side
     set precharge [mos pfet 3.0 7.1 1.0 0.15]
-    rect poly 3.035 6.505 3.435 6.775
-    rect poly 3.285 6.505 3.435 7.0
+    rects poly {3.035 6.505 3.435 6.775  3.285 6.505 3.435 7.0}
     gate_contact 3.20 6.64
     set park [mos nfet 9.835 5.755 0.42 0.15]
-    rect poly 10.12 6.505 10.52 6.775
-    rect poly 10.12 6.305 10.27 6.775
+    rects poly {10.12 6.505 10.52 6.775  10.12 6.305 10.27 6.775}
     gate_contact 10.355 6.64
 
     # Tie the sources to the rails
@@ -332,16 +299,14 @@ proc draw_column {} {
     }
 
     # Take the sense node from both drains down to the output flop
-    rect li 2.34 5.80 2.51 7.10
-    rect li 2.015 6.93 2.51 7.10
+    rects li {2.34 5.80 2.51 7.10  2.015 6.93 2.51 7.10}
     cut mcon 2.425 6.10
     rect m1 2.295 5.93 2.555 6.27
     via 2.425 6.10
     track 2.425 4.36 6.27
 
     # Join rbl: sense gate, precharge and park drains, and the cells' read bitline
-    rect li 3.49 6.95 3.66 7.27
-    rect li 9.895 5.80 10.065 7.27
+    rects li {3.49 6.95 3.66 7.27  9.895 5.80 10.065 7.27}
     cut mcon 3.575 7.105
     cut mcon 9.98 7.105
     rect m1 1.37 6.96 10.10 7.25
@@ -368,12 +333,10 @@ proc draw_column {} {
     # Route data_b and held inside their rows
     pin_pad 8.97 1.605 0
     pin_pad 9.435 1.19 0
-    rect m1 8.825 1.49 9.58 1.72
-    rect m1 9.29 1.075 9.58 1.72
+    rects m1 {8.825 1.49 9.58 1.72  9.29 1.075 9.58 1.72}
     pin_pad 7.495 4.93 0
     pin_pad 8.05 4.25 0
-    rect m1 7.35 4.815 8.195 5.045
-    rect m1 7.905 4.135 8.195 5.045
+    rects m1 {7.35 4.815 8.195 5.045  7.905 4.135 8.195 5.045}
 
     # Pad the flop pins
     pin_pad 0.69 1.19
@@ -469,54 +432,26 @@ set column_groups {
 
 # Kit row, left to right: each cell's pins and their nets
 # The group gates of a column stand over its group lines, with each group's enable and refresh pair
-# beside them, and the read stop, SAE buffer and word line lead stand over the trip devices.
+# beside them. The read stop, the word line lead's gate and end, and the SAE buffer stand over the trip
+# and lead devices, so that lead_b and lead stay short (a fF on either moves the code steps by 5 to 7 ps
+# at ff). The fill parts the lead's stubs, which switch against each other.
 set row_cells {
     tapvpwrvgnd_1 {VGND vss}
-    and2_2 {A rder_open B vdd X g0}
-    and2_1 {A rder_open B en4 X g4}
-    and2_2 {A rder_open B en7 X g7}
-    tapvpwrvgnd_1 {VPWR vdd}
-    inv_1 {A trim2 Y en4}
-    nor3_1 {A trim0 B trim1 C trim2 Y en7}
-    and2_1 {A wre B vdd X w0}
-    inv_1 {A w0 Y l0}
-    and2_1 {A wre B en4 X w4}
-    inv_1 {A w4 Y l4}
-    tapvpwrvgnd_1 {VGND vss}
-    and2_1 {A wre B en7 X w7}
-    inv_1 {A w7 Y l7}
-    tapvpwrvgnd_1 {VPWR vdd}
-    and2_1 {A rder_open B en1 X g1}
-    and2_1 {A rder_open B en2 X g2}
-    and2_1 {A rder_open B en3 X g3}
-    and2_1 {A rder_open B en5 X g5}
-    and2_2 {A rder_open B en6 X g6}
-    tapvpwrvgnd_1 {VGND vss}
-    nand3_1 {A trim0 B trim1 C trim2 Y en1}
-    nand2_1 {A trim1 B trim2 Y en2}
-    o21ai_1 {A1 trim0 A2 trim1 B1 trim2 Y en3}
-    and2_1 {A wre B en1 X w1}
-    inv_1 {A w1 Y l1}
-    and2_1 {A wre B en2 X w2}
-    inv_1 {A w2 Y l2}
-    tapvpwrvgnd_1 {VPWR vdd}
-    and2_1 {A wre B en3 X w3}
-    inv_1 {A w3 Y l3}
-    tapvpwrvgnd_1 {VGND vss}
-    nor2b_2 {A trip B_N rder Y rder_open}
-    nand2_1 {A rder_open B vdd Y lead_b}
-    fill_2 {}
-    and2_4 {A lead B rder_open X rde}
-    buf_4 {A trip X sae}
-    tapvpwrvgnd_1 {VPWR vdd}
-    a21oi_1 {A1 trim0 A2 trim1 B1 trim2 Y en5}
-    nor2_1 {A trim1 B trim2 Y en6}
-    and2_1 {A wre B en5 X w5}
-    inv_1 {A w5 Y l5}
-    tapvpwrvgnd_1 {VGND vss}
-    and2_1 {A wre B en6 X w6}
-    inv_1 {A w6 Y l6}
-    tapvpwrvgnd_1 {VPWR vdd}
+    and2_2 {A rder_open B vdd X g0}  and2_1 {A rder_open B en4 X g4}  and2_2 {A rder_open B en7 X g7}
+    tapvpwrvgnd_1 {VPWR vdd}  inv_1 {A trim2 Y en4}  nor3_1 {A trim0 B trim1 C trim2 Y en7}
+    and2_1 {A wre B vdd X w0}  inv_1 {A w0 Y l0}  and2_1 {A wre B en4 X w4}  inv_1 {A w4 Y l4}
+    tapvpwrvgnd_1 {VGND vss}  and2_1 {A wre B en7 X w7}  inv_1 {A w7 Y l7}  tapvpwrvgnd_1 {VPWR vdd}
+    and2_1 {A rder_open B en1 X g1}  and2_1 {A rder_open B en2 X g2}  and2_1 {A rder_open B en3 X g3}
+    and2_1 {A rder_open B en5 X g5}  and2_2 {A rder_open B en6 X g6}  tapvpwrvgnd_1 {VGND vss}
+    nand3_1 {A trim0 B trim1 C trim2 Y en1}  nand2_1 {A trim1 B trim2 Y en2}
+    o21ai_1 {A1 trim0 A2 trim1 B1 trim2 Y en3}  and2_1 {A wre B en1 X w1}  inv_1 {A w1 Y l1}
+    and2_1 {A wre B en2 X w2}  inv_1 {A w2 Y l2}  tapvpwrvgnd_1 {VPWR vdd}
+    and2_1 {A wre B en3 X w3}  inv_1 {A w3 Y l3}  tapvpwrvgnd_1 {VGND vss}
+    nor2b_2 {A trip B_N rder Y rder_open}  nand2_1 {A rder_open B vdd Y lead_b}  fill_2 {}
+    and2_4 {A lead B rder_open X rde}  buf_4 {A trip X sae}  tapvpwrvgnd_1 {VPWR vdd}
+    a21oi_1 {A1 trim0 A2 trim1 B1 trim2 Y en5}  nor2_1 {A trim1 B trim2 Y en6}
+    and2_1 {A wre B en5 X w5}  inv_1 {A w5 Y l5}  tapvpwrvgnd_1 {VGND vss}
+    and2_1 {A wre B en6 X w6}  inv_1 {A w6 Y l6}  tapvpwrvgnd_1 {VPWR vdd}
 }
 
 # Kit cell widths and the pin spots used, in the cell's own um
@@ -541,9 +476,9 @@ set kit_cells {
 # Channel tracks, counted down from the kit row, for the nets with more than one stub.
 # No two nets that move in a read lie on neighbouring tracks where their spans meet.
 set tracks {
-    rder_open 0 en4 1 en1 1 g4 2 en7 2 g5 2 l3 2 trip 2 trim2 3 g7 4 w4 4 en2 4 w0 5 en3 5 vdd 6
-    l0 7 en5 7 l4 8 w2 8 trim1 9 w7 10 l2 10 l7 11 w3 11 trim0 12 wre 13 g1 14 en6 14 vss 15 g0 16
-    rbl 16 w5 17 g2 18 w6 18 l6 19 g3 20 pre_b 20 park 20 w1 21 g6 22 lead_b 22 l1 23 lead 23 l5 24
+    rder_open 0 en4 1 en1 1 g4 2 en7 2 g5 2 l3 2 trip 2 trim2 3 g7 4 w4 4 en2 4 w0 5 en3 5 vdd 6 l0 7
+    en5 7 l4 8 w2 8 trim1 9 w7 10 l2 10 l7 11 w3 11 trim0 12 wre 13 g1 14 en6 14 vss 15 g0 16 rbl 16
+    w5 17 g2 18 w6 18 l6 19 g3 20 pre_b 20 park 20 w1 21 lead_b 21 g6 22 l1 23 lead 23 l5 24
 }
 
 set stubs {}
@@ -553,10 +488,9 @@ proc stub {net x y} {
     lappend ::stubs [list $net $x $y]
 }
 
-# Draw a replica column: group lines on metal 3 at its left, refresh lines at its right.
-# Group lines stand 1.3 um apart. At metal 3 spacing neighbouring group lines coupled 7 to 8 fF each way,
-# so a line's delay hung on whether its neighbours rose with it, and replica_steps on the extracted replica
-# gave a first code step of 1.41 at ff. Returns the column's right edge.
+# Draw a replica column with its group lines on metal 3 at its left and its refresh lines at its right.
+# Group lines stand 1.3 um apart, because at metal 3 spacing neighbours coupled 7 to 8 fF each way and
+# a line's delay hung on whether they rose with it (first code step 1.41 at ff on the extracted replica).
 proc replica_column {x groups} {
     global cell_width cell_height
     set lines [dict create]
@@ -762,15 +696,20 @@ puts "core: drew column"
 gds write build/layout/column.gds
 puts "core: wrote build/layout/column.gds"
 
-# Draw the replica: cell columns, devices over their load, then the kit row over the channel
+# Draw the replica: cell columns, devices over their load under the read stop, the kit row over the channel
 new_cell replica
 foreach groups $column_groups x {0 20} {
     replica_column $x $groups
 }
 set channel_bottom [expr {22 * $cell_height + 1.5}]
 set supply_y [expr {$channel_bottom - 3.2}]
-set tap [replica_devices 51.36 $supply_y]
-replica_load 53.86 [expr {$supply_y - 22.0}] $tap $supply_y
+set stop_x 0
+foreach {name nets} $row_cells {
+    if {$name eq "nor2b_2"} break
+    set stop_x [expr {$stop_x + [lindex [dict get $kit_cells $name] 0]}]
+}
+set tap [replica_devices [expr {$stop_x - 2.0}] $supply_y]
+replica_load [expr {$stop_x + 0.5}] [expr {$supply_y - 22.0}] $tap $supply_y
 set channel_top [expr {$channel_bottom + 0.46 * [tcl::mathfunc::max {*}[dict values $tracks]]}]
 set row_y [expr {$channel_top + 0.51}]
 set right [kit_row 0 $row_y $row_cells]
