@@ -701,7 +701,7 @@ new_cell replica
 foreach groups $column_groups x {0 20} {
     replica_column $x $groups
 }
-set channel_bottom [expr {22 * $cell_height + 1.5}]
+set channel_bottom [expr {([tcl::mathfunc::max {*}[lmap groups $column_groups {llength $groups}]] + 2) * $cell_height + 1.5}]
 set supply_y [expr {$channel_bottom - 3.2}]
 set stop_x 0
 foreach {name nets} $row_cells {
