@@ -426,7 +426,7 @@ set group_of_output {0 1 2 3 4 5 6 7}
 
 # Replica cells in two columns, listed from the bottom; each column has a dummy row at each end
 set column_groups {
-    {0 0 0 0 0 0 0 0 4 4 4 4 7 7 7 7 7 7 7 7}
+    {0 0 0 0 0 0 0 0 4 4 4 4 7 7 7 7 7 7 7}
     {1 1 2 2 2 3 3 3 5 5 5 5 5 6 6 6 6 6 6}
 }
 

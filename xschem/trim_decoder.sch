@@ -108,7 +108,7 @@ C {sky130_stdcells/and2_2.sym} 500 780 0 0 {name=xg7 VGND=vss VNB=vss VPB=vdd VP
 C {devices/lab_pin.sym} 440 760 0 0 {name=l46 lab=rwlr}
 C {devices/lab_pin.sym} 440 800 0 0 {name=l47 lab=en7}
 C {devices/lab_pin.sym} 560 780 0 1 {name=l48 lab=g7}
-T {xg7 8 cells, drive 2} 600 770 0 0 0.2 0.2 {}
+T {xg7 7 cells, drive 2} 600 770 0 0 0.2 0.2 {}
 T {group refresh gates} 880 -260 0 0 0.3 0.3 {}
 T {refresh only the groups that the code enables; each lcl rises after its own wwl falls} 880 -230 0 0 0.2 0.2 {}
 C {sky130_stdcells/and2_1.sym} 1000 -200 0 0 {name=xw0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
