@@ -1,14 +1,13 @@
 """Block runs for the timed model"""
 
-import fcntl
-import hashlib
 import os
 import re
-import resource
-import shutil
-import subprocess
 from dataclasses import dataclass, field
+from functools import cached_property
 from pathlib import Path
+
+from newel import ngspice
+from newel.extraction import Column
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 8
@@ -16,8 +15,6 @@ NEVER_PS = 1000000
 # Four batches of 64 read paths, each batch its own fixed seed, so every corner's model draws the same 256 cells
 PATH_SEEDS = (1001, 1002, 1003, 1004)
 PATHS_PER_BATCH = 64
-TROUBLE = re.compile(r"(?m)^.*(?:\bError\b|\berror:|Timestep too small|simulation\(s\) aborted|Unable to open|"
-                     r"Too (?:few|many) parameters|no such vector|Undefined parameter).*$")
 
 
 @dataclass
@@ -30,7 +27,6 @@ class Setting:
     vdd: float
     corner: str = ""
     cpu_seconds: float = 0.0
-    reused: int = 0
     vret: float = None
     seed: str = ""
 
@@ -46,6 +42,13 @@ class Setting:
                    float(os.environ["SIGNOFF_VDD"]), os.environ.get("SIGNOFF_CORNER", ""),
                    vret=float(vret) if vret else None, seed=os.environ.get("SIGNOFF_SEED", ""))
 
+    @cached_property
+    def column(self):
+        try:
+            return Column.read(self.netlist)
+        except ValueError as error:
+            raise RuntimeError(f"{self.netlist}: {error}") from None
+
     def models(self, seed=None):
         """The corner's header with the die's own mismatch replaced: none, or the draw of a fixed seed."""
         text, switches = re.subn(r"(?m)^\.param MC_MM_SWITCH=\d", f".param MC_MM_SWITCH={int(seed is not None)}", self.header_path.read_text())
@@ -53,6 +56,16 @@ class Setting:
         if switches != 1 or seeds != 1:
             raise RuntimeError("the corner's header has no single MC_MM_SWITCH parameter and seed option to set")
         return text
+
+
+@dataclass
+class Run:
+    """One block run: a bench deck at the setting's corner, with its models and its own changes."""
+
+    name: str
+    deck: str
+    models: str
+    changes: tuple = ()
 
 
 @dataclass
@@ -98,74 +111,40 @@ def deck_body(path, header, changes=()):
     return text
 
 
-def run_key(models, netlist, body):
-    """What decides a block run's result: the header, the cells, the deck and the project's files that it
-    includes, less their comment lines."""
-    texts = [models, netlist, body]
-    for path in re.findall(r'(?m)^\.include\s+"([^"]+)"', body):
-        if Path(path).is_relative_to(ROOT):
-            texts.append(Path(path).read_text())
-    lines = [line for text in texts for line in text.split("\n") if not line.lstrip().startswith("*")]
-    return hashlib.sha256("\n".join(lines).encode()).hexdigest()[:24]
+def run_deck(setting, run):
+    """Run one block deck in the setting's own folder and return its log text."""
+    body = deck_body(ROOT / run.deck, run.models, run.changes)
+    deck = setting.folder / f"{run.name}.sp"
+    deck.write_text(f"* newel-sram block run {run.name}\n{run.models}\n.include \"{setting.netlist}\"\n{body}\n")
+    done = ngspice.run(deck, setting.folder / f"{run.name}.log", setting.folder)
+    setting.cpu_seconds += done.cpu_seconds
+    progress(f"{run.name}: {done.cpu_seconds:.1f} CPU seconds, {done.megabytes:.0f} MB")
+    return done.text
 
 
-def run_deck(setting, name, deck, models, changes=(), wait=True):
-    """Run one bench deck at the setting's corner; returns its log text, or None where wait is false and the
-    corner's other sample is running the same deck.
+class Backlog:
+    """Block runs that wait for idle time: the bench runs one of them whenever it would otherwise wait."""
 
-    The two samples of a corner make the same block runs, since the runs set their own mismatch. Whichever
-    sample comes first runs a deck, and the other reads its log, found by the run's key in the bench's folder.
-    """
-    body = deck_body(ROOT / deck, models, changes)
-    run = setting.folder / f"{name}.sp"
-    log = setting.folder / f"{name}.log"
-    run.write_text(f"* newel-sram block run {name}\n{models}\n.include \"{setting.netlist}\"\n{body}\n")
-    shared = setting.folder.parent / "block_runs"
-    shared.mkdir(parents=True, exist_ok=True)
-    key = run_key(models, setting.netlist.read_text(), body)
-    with open(shared / f"{key}.lock", "w") as lock:
-        try:
-            fcntl.flock(lock, fcntl.LOCK_EX | (0 if wait else fcntl.LOCK_NB))
-        except BlockingIOError:
-            return None
-        made = shared / f"{key}.log"
-        if made.exists():
-            shutil.copyfile(made, log)
-            setting.reused += 1
-            return log.read_text(errors="replace")
+    def __init__(self, setting, runs):
+        self.setting, self.waiting, self.texts = setting, list(runs), {}
 
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(log, "w") as output:
-            done = subprocess.run(["ngspice", "-b", str(run)], stdout=output, stderr=subprocess.STDOUT, cwd=setting.folder)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        setting.cpu_seconds += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-        text = log.read_text(errors="replace")
-        if done.returncode != 0 or (trouble := TROUBLE.findall(text)):
-            reason = trouble[0].strip() if done.returncode == 0 else f"exit code {done.returncode}"
-            raise RuntimeError(f"ngspice failed on {run}: {reason}; see {log}")
+    def step(self):
+        """Run the next waiting deck; false once none is left."""
+        if not self.waiting:
+            return False
+        run = self.waiting.pop(0)
+        self.texts[run.name] = run_deck(self.setting, run)
+        return True
 
-        # publish the log only once the run has passed
-        partial = shared / f"{key}.partial"
-        shutil.copyfile(log, partial)
-        os.replace(partial, made)
-        return text
+    def finish(self):
+        while self.step():
+            pass
+        return self.texts
 
 
 def run_decks(setting, runs):
-    """Run independent block decks, each given as (name, deck, models, changes); returns their logs by name.
-
-    A deck that the corner's other sample is running is passed over for the next one, so the two samples
-    make different decks side by side and read each other's logs.
-    """
-    texts, pending = {}, list(runs)
-    while pending:
-        for index, run in enumerate(pending):
-            if (text := run_deck(setting, *run, wait=False)) is not None:
-                break
-        else:
-            index, text = 0, run_deck(setting, *pending[0])
-        texts[pending.pop(index)[0]] = text
-    return texts
+    """Run block decks one after another; returns their logs by name."""
+    return Backlog(setting, runs).finish()
 
 
 def printed(text, name):
@@ -206,7 +185,7 @@ def sense_run(setting, refresh=True, only=None):
     if only is not None:
         # run the one code, and skip the steps between codes that were not run
         changes += [("let code = 0", f"let code = {only}"), ("while code < 8", f"while code < {only + 1}"), ("while k < 7", "while k < 0")]
-    return ("sense_timing" + ("" if refresh else "_dc"), "tb/sense_timing.sp", setting.models(), changes)
+    return Run("sense_timing" + ("" if refresh else "_dc"), "tb/sense_timing.sp", setting.models(), tuple(changes))
 
 
 def sense_delays(text, codes=range(CODES)):
@@ -216,15 +195,21 @@ def sense_delays(text, codes=range(CODES)):
 def path_runs(setting, fresh=True):
     """The 256 read paths in batches of 64, each with its fixed seed."""
     changes = () if fresh else ((".param fresh=1", ".param fresh=0"),)
-    return [(f"read_paths_{seed}" + ("" if fresh else "_dc"), "tb/read_paths.sp", setting.models(seed), changes)
+    return [Run(f"read_paths_{seed}" + ("" if fresh else "_dc"), "tb/read_paths.sp", setting.models(seed), changes)
             for seed in PATH_SEEDS]
 
 
 def path_developments(texts, runs):
-    found = [delay for run in runs for delay in developments(texts[run[0]])]
+    found = [delay for run in runs for delay in developments(texts[run.name])]
     if len(found) != len(PATH_SEEDS) * PATHS_PER_BATCH:
         raise RuntimeError(f"the read path runs gave {len(found)} paths")
     return found
+
+
+def retention_run(setting):
+    """The array in retention, its cells probed as the netlist's column names them."""
+    changes = () if setting.column.flat else (("xcell{$row}_x", "xcell{$row}.x"),)
+    return Run("retention", "tb/retention.sp", setting.models(), changes)
 
 
 def characterise(setting, leakage=True):
@@ -233,8 +218,8 @@ def characterise(setting, leakage=True):
     progress(f"corner {setting.corner or '?'}: replica path at every code, {len(PATH_SEEDS) * PATHS_PER_BATCH} read paths "
              f"with mismatch in {len(PATH_SEEDS)} batches, capture lead of the output flop, periphery")
     paths = path_runs(setting)
-    runs = [sense_run(setting), *paths, ("capture", "tb/capture.sp", setting.models(), ()),
-            ("periphery", "tb/periphery.sp", setting.models(), ())]
+    runs = [sense_run(setting), *paths, Run("capture", "tb/capture.sp", setting.models()),
+            Run("periphery", "tb/periphery.sp", setting.models())]
     texts = run_decks(setting, runs)
     parameters.sense_ps = sense_delays(texts["sense_timing"])
     parameters.development_ps = path_developments(texts, paths)
@@ -243,36 +228,27 @@ def characterise(setting, leakage=True):
     parameters.sae_to_dout_ps = int(round(printed(texts["periphery"], "sae_to_dout_ps")))
     (setting.folder / "model.txt").write_text(parameters.records())
     progress(f"slowest development {parameters.slowest_ps} ps, capture lead {parameters.capture_ps} ps, "
-             f"{setting.cpu_seconds:.0f} CPU seconds, {setting.reused} runs read from the corner's other sample")
+             f"{setting.cpu_seconds:.0f} CPU seconds")
     if leakage:
-        add_leakage(setting, parameters)
+        progress("array leakage in retention")
+        add_leakage(setting, parameters, run_deck(setting, retention_run(setting)))
     return parameters
 
 
-def add_leakage(setting, parameters, text=None):
-    """Add the array's leakage in retention to the model's parameter file, running the deck where no log is given."""
-    if text is None:
-        progress("array leakage in retention")
-        text = run_deck(setting, "retention", "tb/retention.sp", setting.models())
+def add_leakage(setting, parameters, text):
+    """Add the array's leakage in retention to the model's parameter file."""
     parameters.leak_na = int(round(printed(text, "leakage_ua") * 1000))
     (setting.folder / "model.txt").write_text(parameters.records())
 
 
-def after_die(setting, parameters, code):
-    """The leakage for the model, and the sense ratio after reads alone: the replica at the kept code and the 256
-    read paths, all at their DC levels."""
-    progress(f"array leakage in retention, replica and read paths at their DC levels at code {code}")
-    paths = path_runs(setting, fresh=False)
-    texts = run_decks(setting, [("retention", "tb/retention.sp", setting.models(), ()),
-                                sense_run(setting, refresh=False, only=code), *paths])
+def after_die_runs(setting, code):
+    """The runs that the trim search does not need: the leakage for the model, and the replica at the kept code and
+    the 256 read paths, all at their DC levels, as after a long run of reads."""
+    return [retention_run(setting), sense_run(setting, refresh=False, only=code), *path_runs(setting, fresh=False)]
+
+
+def after_die(setting, parameters, code, texts):
+    """Add the leakage to the model's file and return the sense ratio after reads alone."""
     add_leakage(setting, parameters, texts["retention"])
+    paths = path_runs(setting, fresh=False)
     return sense_delays(texts["sense_timing_dc"], [code])[code] / max(path_developments(texts, paths))
-
-
-def kept_code(setting):
-    """The corner's trim code from its block runs and the trim search on the model: (code, trim_fail, CPU seconds)."""
-    from newel import model
-
-    characterise(setting, leakage=False)
-    found = model.search(setting.folder / "model.txt", setting.folder / "trim")
-    return found["code"], found["fail"], setting.cpu_seconds

@@ -69,13 +69,18 @@ ROW_DRIVER_SPAN_FF = 2
 TOP_LEVEL_FF = 12
 
 
-def net_capacitance(text, subcircuit="column"):
-    """The capacitance on each net of one subcircuit of an extracted netlist, every capacitor to ground or not."""
-    body = re.search(rf"(?ims)^\.subckt\s+{subcircuit}\s.*?^\.ends", text)
-    if body is None:
-        raise ValueError(f"the netlist holds no {subcircuit} subcircuit")
+def subcircuit(text, name):
+    """One subcircuit of a netlist, from its .subckt line to its .ends."""
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends", text)
+    if found is None:
+        raise ValueError(f"the netlist holds no {name} subcircuit")
+    return found[0]
+
+
+def capacitance(body):
+    """The capacitance on each net of a subcircuit's text, every capacitor to ground or not."""
     nets = defaultdict(float)
-    for line in body[0].split("\n"):
+    for line in body.split("\n"):
         words = line.split()
         if words and words[0][0] in "cC":
             if len(words) != 4:
@@ -85,9 +90,30 @@ def net_capacitance(text, subcircuit="column"):
     return nets
 
 
+class Column:
+    """The column of a netlist, as the macro's benches see it: how its inner nets are named, and their capacitance."""
+
+    def __init__(self, text):
+        self.body = subcircuit(text, "column")
+        # the extraction flattens the column, so x1/n becomes x1_n
+        self.flat = re.search(r"(?im)^x\S*\s.*\ssense_stage\s*$", self.body) is None
+        self.capacitance = capacitance(self.body)
+
+    @classmethod
+    def read(cls, path):
+        return cls(Path(path).read_text(errors="replace"))
+
+    def net(self, bit, instance, net):
+        """A net of one of the instances in column bit of the macro."""
+        return f"xsram.xarray.xcol{bit}.{instance}{'_' if self.flat else '.'}{net}"
+
+    def sense_node(self, bit):
+        return self.net(bit, "xsense", "sense")
+
+
 def column_wire(text):
     """The block decks' wire loads, fF, from an extracted column netlist."""
-    nets = net_capacitance(text)
+    nets = Column(text).capacitance
     loads = {"rbl": nets["rbl"] * 1e15}
     for line in ("rwl", "wwl", "lcl"):
         rows = [nets[f"{line}{row}"] for row in range(16)]

@@ -3,15 +3,15 @@
 import subprocess
 import sys
 
-from newel import blocks, model
-from newel.transient import (BITS, NEVER_PS, SLOWEST_CODE, WORDS, Plan, access_time, add_pattern, average_current,
-                             capture_windows, figure, measure, simulate)
+from newel import blocks
+from newel.transient import (ALL_ONES, BITS, NEVER_PS, SLOWEST_CODE, WORDS, Plan, access_time, add_pattern,
+                             average_current, capture_windows, figure, measure, rwl_fall_after_sae, simulate)
+from newel.trim import trim
 
 CYCLE_LIMIT = 75
 FASTEST_CODE = 0
 # A word of 1s read at the fastest and at the slowest code
 PROBE_WORDS = (12,)
-ALL_ONES = (1 << BITS) - 1
 RATIO_LOW = 1.2
 RATIO_HIGH = 2.0
 
@@ -23,8 +23,8 @@ def die_plan(code):
     add_pattern(plan, code)
     for probe_code in (FASTEST_CODE, SLOWEST_CODE):
         for word in PROBE_WORDS:
-            plan.add(ce=1, we=1, addr=word, din=ALL_ONES, trim=probe_code)
-            plan.add(ce=1, we=0, addr=word, din=ALL_ONES, trim=probe_code)
+            plan.write(word, ALL_ONES, trim=probe_code)
+            plan.read(word, trim=probe_code)
     return plan
 
 
@@ -43,19 +43,20 @@ def run():
     progress(f"corner {setting.corner}, vdd {setting.vdd} V")
 
     # Characterise the corner and trim on its model
-    parameters = blocks.characterise(setting, leakage=False)
-    found = model.search(setting.folder / "model.txt", setting.folder / "trim")
+    parameters, found = trim(setting)
     code, trim_fail, model_access = found["code"], found["fail"], found["model_access_ns"] * 1e-9
-    progress(f"trim search kept code {code}{' and raised trim_fail' if trim_fail else ''}")
 
-    # Run the die
+    # Run the die, and the blocks that the trim search does not need while it waits for a memory slot
     plan = die_plan(code)
     if len(plan.cycles) > CYCLE_LIMIT:
         raise RuntimeError(f"the die plan has {len(plan.cycles)} cycles, more than {CYCLE_LIMIT}")
-    progress(f"die: {len(plan.cycles)} cycles, pattern at code {code}, then words of 1s at codes {FASTEST_CODE} and {SLOWEST_CODE}")
-    vectors, _, die_seconds = simulate(plan, "die", setting.folder, setting.header_path, setting.netlist)
+    progress(f"die: {len(plan.cycles)} cycles, pattern at code {code}, then words of 1s at codes {FASTEST_CODE} and "
+             f"{SLOWEST_CODE}, din at the complement of the word in every read")
+    later = blocks.Backlog(setting, blocks.after_die_runs(setting, code))
+    vectors, _, die_seconds = simulate(plan, "die", setting.folder, setting.header_path, setting.netlist, setting.column,
+                                       idle=later.step)
     progress(f"die took {die_seconds:.0f} CPU seconds, {die_seconds / len(plan.cycles):.2f} s per cycle")
-    reads = measure(plan, vectors, setting.vdd)
+    reads = measure(plan, vectors, setting.vdd, setting.column)
     pattern_reads = [read for read in reads[:2 * WORDS]]
     fastest_reads = [read for read in reads[2 * WORDS:] if read.code == FASTEST_CODE]
     slowest_reads = [read for read in reads[2 * WORDS:] if read.code == SLOWEST_CODE]
@@ -66,8 +67,8 @@ def run():
     idd = average_current(vectors, start, stop)
     del vectors
 
-    # Run the blocks that the trim search does not need after the die, so that the die starts sooner
-    ratio_long_term = blocks.after_die(setting, parameters, code)
+    # Finish the blocks that the trim search does not need
+    ratio_long_term = blocks.after_die(setting, parameters, code, later.finish())
     block_seconds = setting.cpu_seconds
     for read in reads:
         if read.errors:
@@ -84,6 +85,7 @@ def run():
         raise RuntimeError("a pattern read fired no SAE or moved no dout")
     low, high, ratio = sense_ratio(fires, slowest)
     lead, hold = capture_windows(pattern_reads)
+    rwl_fall = rwl_fall_after_sae(pattern_reads)
 
     # Report
     figure("trim_code", code)
@@ -99,6 +101,7 @@ def run():
     figure("long_term_ratio", ratio_long_term)
     figure("capture_lead_ns", lead * 1e9)
     figure("hold_window_ns", hold * 1e9)
+    figure("rwl_fall_after_sae_ns", rwl_fall * 1e9)
     figure("errors", sum(read.errors for read in pattern_reads))
     figure("access_ns", access * 1e9)
     figure("idd_ua", idd * 1e6)
@@ -115,7 +118,7 @@ def run():
 def main():
     try:
         run()
-    except (RuntimeError, subprocess.SubprocessError) as error:
+    except (RuntimeError, subprocess.SubprocessError, OSError) as error:
         print(f"macro bench failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -64,19 +64,11 @@ def read_die(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--die", help="a model parameter file; without it, the block runs of signoff's corner make one")
-    parser.add_argument("--work", help="run folder (default: signoff's, or build/trim)")
+    parser.add_argument("--die", required=True, help="a model parameter file")
+    parser.add_argument("--work", default="build/trim", help="run folder")
     args = parser.parse_args(argv)
     try:
-        if args.die:
-            result = search(args.die, args.work or "build/trim")
-        else:
-            from newel import blocks
-
-            setting = blocks.Setting.from_environment(args.work)
-            blocks.characterise(setting)
-            result = search(setting.folder / "model.txt", setting.folder / "trim")
-            print(f"cpu_s = {setting.cpu_seconds:.0f}")
+        result = search(args.die, args.work)
     except (RuntimeError, subprocess.SubprocessError) as error:
         print(f"trim search failed: {error}", file=sys.stderr)
         return 1

@@ -6,14 +6,16 @@ from dataclasses import dataclass
 
 import numpy
 
-from newel.blocks import Setting, kept_code
-from newel.transient import (BITS, PERIOD, WORDS, Plan, column_net, crossing, figure, flat_column, measure, pattern,
-                             simulate)
+from newel.blocks import Setting
+from newel.transient import BITS, PERIOD, Plan, crossing, figure, measure, pattern, simulate
+from newel.trim import trim
 
 VDDA_RAMP = 500e-9
 VDDA_HOLD = 1e-6
 # Clocked cycles at full vdda before ret is released
 WAKE_CYCLES = 2
+# Six words of the checkerboard: each address bit at both levels, and each data bit holding both 0 and 1
+WORDS = (0, 3, 5, 10, 12, 15)
 # A high storage node is awake within this share of vdd
 AWAKE_BAND = 0.05
 REFRESH_WWL = "xsram.xreplica.refresh_wwl"
@@ -23,7 +25,7 @@ WRITE_PULSE = "xsram.wre"
 @dataclass
 class Trip:
     plan: Plan
-    data: list
+    data: dict
     rise: float
     release: int
 
@@ -38,13 +40,13 @@ class Trip:
 
 
 def round_trip(code, vdd, vret):
-    """Write the checkerboard, retain at vret, wake up and read every word before any write."""
-    plan, data = Plan(), pattern(0)
+    """Write part of the checkerboard, retain at vret, wake up and read every written word before any write."""
+    plan, data = Plan(), {word: pattern(0)[word] for word in WORDS}
 
     # write the pattern
     plan.add(trim=code)
-    for word, value in enumerate(data):
-        plan.add(ce=1, we=1, addr=word, din=value, trim=code)
+    for word, value in data.items():
+        plan.write(word, value, trim=code)
 
     # enter retention
     plan.add(trim=code)
@@ -66,15 +68,15 @@ def round_trip(code, vdd, vret):
     release = plan.add(trim=code)
 
     # read back before any write
-    for word, value in enumerate(data):
-        plan.add(ce=1, we=0, addr=word, din=value, trim=code)
+    for word in data:
+        plan.read(word, trim=code)
     return Trip(plan, data, rise, release)
 
 
-def high_nodes(data, flat):
-    """The storage node that holds vdda in each cell: QB where the cell holds 1, Q where it holds 0."""
-    return [column_net(flat, bit, f"xcell{word}", "qb" if value >> bit & 1 else "q")
-            for word, value in enumerate(data) for bit in range(BITS)]
+def high_nodes(data, column):
+    """The storage node that holds vdda in each written cell: QB where the cell holds 1, Q where it holds 0."""
+    return [column.net(bit, f"xcell{word}", "qb" if value >> bit & 1 else "q")
+            for word, value in data.items() for bit in range(BITS)]
 
 
 # Measurement
@@ -141,16 +143,17 @@ def run():
     progress(f"corner {setting.corner}, vdd {vdd} V, vret {vret} V, seed {setting.seed or 'none'}")
 
     # Find the corner's code
-    code, trim_fail, block_seconds = kept_code(setting)
-    progress(f"kept code {code}{', trim_fail raised' if trim_fail else ''}")
+    _, found = trim(setting)
+    code, trim_fail, block_seconds = found["code"], found["fail"], setting.cpu_seconds
 
     # Simulate the round trip
     trip = round_trip(code, vdd, vret)
-    nodes = high_nodes(trip.data, flat_column(setting.netlist))
-    progress(f"{len(trip.plan.cycles)} cycles of which {trip.clocked} clocked, "
-             f"vdda at {vret} V for {VDDA_HOLD * 1e9:.0f} ns between {VDDA_RAMP * 1e9:.0f} ns ramps")
+    nodes = high_nodes(trip.data, setting.column)
+    progress(f"{len(trip.plan.cycles)} cycles of which {trip.clocked} clocked, {len(trip.data)} words written, "
+             f"vdda at {vret} V for {VDDA_HOLD * 1e9:.0f} ns between {VDDA_RAMP * 1e9:.0f} ns ramps, "
+             f"din at the complement of the word in every read")
     vectors, _, seconds = simulate(trip.plan, "round_trip", setting.folder, setting.header_path, setting.netlist,
-                                   saves=("vdda", REFRESH_WWL, WRITE_PULSE, *nodes))
+                                   setting.column, saves=("vdda", REFRESH_WWL, WRITE_PULSE, *nodes))
     progress(f"took {seconds:.0f} CPU seconds, {seconds / trip.clocked:.2f} s per clocked cycle")
 
     # Check the supply excursion
@@ -160,8 +163,8 @@ def run():
         raise RuntimeError(f"vdda held at {lowest:.3f} V, not {vret} V")
 
     # Read back
-    reads = measure(trip.plan, vectors, vdd)
-    if len(reads) != WORDS or any(read.rwl is None or read.sae is None for read in reads):
+    reads = measure(trip.plan, vectors, vdd, setting.column)
+    if len(reads) != len(trip.data) or any(read.rwl is None or read.sae is None for read in reads):
         raise RuntimeError("a read after the round trip raised no read word line or no SAE")
     for read in reads:
         if read.errors:

@@ -1,24 +1,21 @@
 """Whole-macro transients"""
 
 import fcntl
-import os
 import re
-import resource
-import subprocess
-import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy
 
-from newel import macro_raw, model
+from newel import macro_raw, ngspice
 
 PERIOD = 50e-9
 EDGE = 100e-12
 SOURCE_OHMS = 500
 WORDS = 16
 BITS = 16
+ALL_ONES = (1 << BITS) - 1
 NEVER_PS = 1000000
 SLOWEST_CODE = 7
 STEP = 20e-12
@@ -56,12 +53,34 @@ class Plan:
         self.cycles.append(Cycle(**values))
         return len(self.cycles) - 1
 
+    def write(self, addr, value, **values):
+        return self.add(ce=1, we=1, addr=addr, din=value, **values)
+
+    def read(self, addr, **values):
+        """A read of addr with din at the complement of the word stored there, so that every din bit moves at the edge."""
+        return self.add(ce=1, we=0, addr=addr, din=~self.stored(len(self.cycles))[addr] & ALL_ONES, **values)
+
+    def stored(self, index):
+        """The words that the plan has written before cycle index, by address."""
+        words = {}
+        for cycle in self.cycles[:index]:
+            if cycle.ce and cycle.we:
+                words[cycle.addr] = cycle.din
+        return Memory(words)
+
     def edge(self, index):
         return FIRST_EDGE + index * PERIOD
 
     @property
     def stop(self):
         return FIRST_EDGE + len(self.cycles) * PERIOD - PERIOD / 2
+
+
+class Memory(dict):
+    """Words by address; reading an address never written is an error in the plan."""
+
+    def __missing__(self, addr):
+        raise RuntimeError(f"the plan reads word {addr}, which it never wrote")
 
 
 def pattern(inverse):
@@ -71,32 +90,10 @@ def pattern(inverse):
 
 def add_pattern(plan, code):
     """Write and at once read every word, checkerboard then inverse."""
-    reads = []
     for inverse in (0, 1):
         for word, value in enumerate(pattern(inverse)):
-            plan.add(ce=1, we=1, addr=word, din=value, trim=code)
-            reads.append((plan.add(ce=1, we=0, addr=word, din=value, trim=code), word, value))
-    return reads
-
-
-# Nets inside a column
-
-def flat_column(netlist):
-    """Whether the netlist's column is flat, as extracted from its layout, where x1/n is named x1_n."""
-    text = Path(netlist).read_text(errors="replace")
-    body = re.search(r"(?ims)^\.subckt\s+column\s.*?^\.ends", text)
-    if body is None:
-        raise RuntimeError(f"{netlist} holds no column subcircuit")
-    return re.search(r"(?im)^x\S*\s.*\ssense_stage\s*$", body[0]) is None
-
-
-def column_net(flat, bit, instance, net):
-    """A net of one of a column's instances, named as the netlist's column names it."""
-    return f"xsram.xarray.xcol{bit}.{instance}{'_' if flat else '.'}{net}"
-
-
-def sense_node(flat, bit):
-    return column_net(flat, bit, "xsense", "sense")
+            plan.write(word, value, trim=code)
+            plan.read(word, trim=code)
 
 
 # Stimulus
@@ -145,12 +142,11 @@ def vdda_source(plan):
     return f"vdda vdda 0 PWL({' '.join(points)})"
 
 
-def deck(plan, header, netlist, raw, title, saves=()):
+def deck(plan, header, netlist, column, raw, title, saves=()):
     pins = " ".join(["clk ce we addr0 addr1 addr2 addr3", *(f"din{j}" for j in range(BITS)), *(f"dout{j}" for j in range(BITS)),
                      "trim0 trim1 trim2 ret vdd vdda 0"])
-    flat = flat_column(netlist)
     saved = ["clk", "xsram.sae", *(f"xsram.rwl{k}" for k in range(WORDS)), *(f"dout{j}" for j in range(BITS)),
-             *(sense_node(flat, j) for j in range(BITS)), *saves]
+             *(column.sense_node(j) for j in range(BITS)), *saves]
     lines = [f"* {title}",
              f'.include "{header}"',
              f'.include "{netlist}"',
@@ -190,7 +186,14 @@ def deck(plan, header, netlist, raw, title, saves=()):
 # Simulation
 
 class memory_slot:
-    """Holds one of the machine's macro memory slots (an exclusive lock on a slot file) while a die simulates."""
+    """Holds one of the machine's macro memory slots (an exclusive lock on a slot file) while a die simulates.
+
+    While every slot is taken, idle() is called to do other work of the bench, one step a call, until it
+    returns false.
+    """
+
+    def __init__(self, idle=lambda: False):
+        self.idle = idle
 
     def __enter__(self):
         with open("/proc/meminfo") as info:
@@ -205,36 +208,30 @@ class memory_slot:
                     return self
                 except BlockingIOError:
                     self.file.close()
-            # every slot is taken: look again a little later
-            time.sleep(5)
+
+            # every slot is taken: work meanwhile, or look again a little later
+            if not self.idle():
+                time.sleep(5)
 
     def __exit__(self, *_):
         fcntl.flock(self.file, fcntl.LOCK_UN)
         self.file.close()
 
 
-def simulate(plan, name, folder, header, netlist, saves=()):
-    """Run one deck in ngspice; returns its vectors, its log text and the CPU seconds that it took."""
+def simulate(plan, name, folder, header, netlist, column, saves=(), idle=lambda: False):
+    """Run one whole-macro deck in ngspice; returns its vectors, its log text and the CPU seconds that it took."""
     raw = folder / f"{name}.raw"
-    log = folder / f"{name}.log"
     deck_path = folder / f"{name}.sp"
-    deck_path.write_text(deck(plan, header, netlist, raw, f"newel-sram macro, {name}", saves))
+    deck_path.write_text(deck(plan, header, netlist, column, raw, f"newel-sram macro, {name}", saves))
     raw.unlink(missing_ok=True)
-    with memory_slot():
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(log, "w") as output:
-            done = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=output, stderr=subprocess.STDOUT, cwd=folder)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    text = log.read_text(errors="replace")
-    trouble = re.findall(r"(?m)^.*(?:\bError\b|\berror:|Timestep too small|simulation\(s\) aborted|Unable to open|"
-                         r"Too (?:few|many) parameters|no such vector).*$", text)
-    if done.returncode != 0 or trouble or not raw.exists():
-        raise RuntimeError(f"ngspice failed on {deck_path}: {(trouble or [f'exit code {done.returncode}'])[0].strip()}; see {log}")
+    with memory_slot(idle):
+        done = ngspice.run(deck_path, folder / f"{name}.log", folder)
+    if not raw.exists():
+        raise RuntimeError(f"ngspice wrote no {raw}; see {folder / f'{name}.log'}")
     vectors = macro_raw.read(raw)
     if vectors["time"][-1] < plan.stop * 0.999:
-        raise RuntimeError(f"{deck_path} stopped at {vectors['time'][-1]:.4e} s of {plan.stop:.4e} s; see {log}")
-    return vectors, text, seconds
+        raise RuntimeError(f"{deck_path} stopped at {vectors['time'][-1]:.4e} s of {plan.stop:.4e} s; see {folder / f'{name}.log'}")
+    return vectors, done.text, done.cpu_seconds
 
 
 # Measurement
@@ -264,6 +261,7 @@ class Read:
     clk: float = None
     rwl: float = None
     sae: float = None
+    rwl_fall: float = None
     development: dict = field(default_factory=dict)
     hold: dict = field(default_factory=dict)
     dout: dict = field(default_factory=dict)
@@ -277,28 +275,33 @@ class Read:
         return None if self.rwl is None or self.sae is None else self.sae - self.rwl
 
 
-def measure(plan, vectors, vdd):
-    """Every read of the plan: the word read, and the edges that the model takes."""
+def measure(plan, vectors, vdd, column):
+    """Every read of the plan: the word read against the word that the plan wrote there, and the edges that the
+    model takes."""
+    if missing := [name for name in ("time", "v(clk)", "v(xsram.sae)") if name not in vectors]:
+        raise RuntimeError(f"the run saved no {missing[0]}")
     time, half = vectors["time"], vdd / 2
-    flat = f"v({sense_node(True, 0)})" in vectors
     reads, previous = [], None
     for index, cycle in enumerate(plan.cycles):
         if not (cycle.ce and not cycle.we):
             continue
-        edge, read = plan.edge(index), Read(cycle.addr, cycle.din, cycle.trim)
+        edge, read = plan.edge(index), Read(cycle.addr, plan.stored(index)[cycle.addr], cycle.trim)
         window = edge + PERIOD / 2
         read.clk = crossing(time, vectors["v(clk)"], half, edge - PERIOD / 4, edge + PERIOD / 4)
-        read.rwl = crossing(time, vectors[f"v(xsram.rwl{cycle.addr})"], half, edge, window)
+        word_line = vectors[f"v(xsram.rwl{cycle.addr})"]
+        read.rwl = crossing(time, word_line, half, edge, window)
         read.sae = crossing(time, vectors["v(xsram.sae)"], half, edge, window)
+        if read.rwl is not None:
+            read.rwl_fall = crossing(time, word_line, half, read.rwl, edge + PERIOD, rising=False)
         sample = window - 0.2e-9
         for bit in range(BITS):
             if numpy.interp(sample, time, vectors[f"v(dout{bit})"]) > half:
                 read.value |= 1 << bit
             if read.expected >> bit & 1 and read.rwl is not None:
-                node = vectors[f"v({sense_node(flat, bit)})"]
+                node = vectors[f"v({column.sense_node(bit)})"]
                 sensed = crossing(time, node, half, read.rwl, window)
                 read.development[bit] = NEVER_PS * 1e-12 if sensed is None else sensed - read.rwl
-                # the sense node falls back once the precharge returns at SAE
+                # the sense node falls back once the precharge returns after the word line
                 if sensed is not None and read.sae is not None and sensed < read.sae:
                     released = crossing(time, node, half, read.sae, edge + PERIOD, rising=False)
                     read.hold[bit] = (released if released is not None else edge + PERIOD) - read.sae
@@ -308,6 +311,19 @@ def measure(plan, vectors, vdd):
         reads.append(read)
         previous = read
     return reads
+
+
+def rwl_fall_after_sae(reads):
+    """The accessed RWL's 50 % fall after SAE's 50 % rise, the latest over the reads; a read without either fails."""
+    lags = []
+    for read in reads:
+        if read.sae is None or read.rwl_fall is None:
+            raise RuntimeError(f"the read of word {read.word} at code {read.code} had no "
+                               f"{'SAE' if read.sae is None else 'read word line fall'}")
+        lags.append(read.rwl_fall - read.sae)
+    if not lags:
+        raise RuntimeError("no read to time the read word line's fall on")
+    return max(lags)
 
 
 def every_bit_changes(reads):

@@ -1,14 +1,15 @@
 """Macro bench and block run measurement tests"""
 
-import subprocess
-from pathlib import Path
+import sys
 
+import numpy
 import pytest
 
-from newel import blocks, transient
-from newel.macro import ALL_ONES, CYCLE_LIMIT, die_plan, sense_ratio
+from newel import blocks, ngspice, transient
+from newel.extraction import Column
+from newel.macro import CYCLE_LIMIT, die_plan, sense_ratio
 from newel.model import read_die
-from newel.transient import NEVER_PS, Read, capture_windows
+from newel.transient import ALL_ONES, NEVER_PS, Read, capture_windows
 
 PS = 1e-12
 
@@ -64,15 +65,17 @@ def test_no_captured_bit_is_an_error():
 
 # die plan
 
-def test_die_plan_fits_its_cycles_and_reads_after_each_write():
+def test_die_plan_fits_its_cycles_and_reads_after_each_write_with_din_moving():
     plan = die_plan(4)
     assert len(plan.cycles) <= CYCLE_LIMIT
     previous = None
     for cycle in plan.cycles:
         if cycle.ce and not cycle.we:
-            assert previous.ce and previous.we and previous.addr == cycle.addr and previous.din == cycle.din
+            assert previous.ce and previous.we and previous.addr == cycle.addr
+            # every din bit moves at the read's edge
+            assert cycle.din == previous.din ^ ALL_ONES
         previous = cycle
-    codes = [cycle.trim for cycle in plan.cycles if cycle.ce and not cycle.we and cycle.din == ALL_ONES]
+    codes = [cycle.trim for cycle in plan.cycles if cycle.ce and not cycle.we and cycle.din == 0]
     assert codes == [0, 7]
 
 
@@ -175,91 +178,183 @@ def test_the_round_trip_setting_needs_the_retention_supply(tmp_path, monkeypatch
     assert blocks.Setting.from_environment(needs=("vret",)).vret == pytest.approx(1.14)
 
 
-def test_run_key_ignores_comments_and_sees_changes():
-    base = blocks.run_key("* ff sample 1\n.temp 70\n", "* cells of bench macro\n.subckt a\n", "tran 1n 2n\n")
-    assert base == blocks.run_key("* ff sample 2\n.temp 70\n", "* cells of bench round_trip\n.subckt a\n", "tran 1n 2n\n")
-    assert base != blocks.run_key("* ff sample 1\n.temp 0\n", "* cells of bench macro\n.subckt a\n", "tran 1n 2n\n")
-    assert base != blocks.run_key("* ff sample 1\n.temp 70\n", "* cells of bench macro\n.subckt a\n", "tran 1n 3n\n")
+FAKE_NGSPICE = """import sys
+from pathlib import Path
+
+deck = Path(sys.argv[-1]).read_text()
+print("value = 42")
+if "garbled" in deck:
+    print("Error: no such vector v(sense0)")
+sys.exit(3 if "crash" in deck else 0)
+"""
 
 
 @pytest.fixture
-def ngspice_runs(monkeypatch):
-    """Stands in for ngspice: each run prints value = 42, and the decks run are listed by name."""
-    ran = []
-
-    def fake_ngspice(argv, stdout, **_):
-        ran.append(Path(argv[-1]).name)
-        stdout.write("value = 42\n")
-        return subprocess.CompletedProcess(argv, 0)
-
-    monkeypatch.setattr(blocks.subprocess, "run", fake_ngspice)
-    return ran
+def fake_ngspice(tmp_path, monkeypatch):
+    """Stands in for ngspice: each run prints value = 42, and fails where its deck says crash or garbled."""
+    program = tmp_path / "ngspice"
+    program.write_text(f"#!{sys.executable}\n{FAKE_NGSPICE}")
+    program.chmod(0o755)
+    monkeypatch.setattr(ngspice, "PROGRAM", str(program))
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    (tmp_path / "header.spice").write_text(HEADER)
+    return tmp_path
 
 
-def test_the_second_sample_reads_the_first_samples_run(tmp_path, monkeypatch, ngspice_runs):
-    deck = tmp_path / "deck.sp"
+def setting_in(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    return blocks.Setting(folder, folder.parent / "header.spice", folder.parent / "cells.spice", 1.98)
+
+
+def test_each_sample_makes_its_own_runs_in_its_own_folder(fake_ngspice):
+    deck = fake_ngspice / "deck.sp"
     deck.write_text("* a block deck\ntran 1n 2n\n")
-    (tmp_path / "cells.spice").write_text("* cells\n")
-    settings = []
     for sample in (1, 2):
-        folder = tmp_path / "bench" / f"ff_sample_{sample}"
-        folder.mkdir(parents=True)
-        settings.append(blocks.Setting(folder, tmp_path / "header.spice", tmp_path / "cells.spice", 1.98))
-        text = blocks.run_deck(settings[-1], "block", deck, f"* ff sample {sample}\n.temp 70\n")
+        setting = setting_in(fake_ngspice / f"ff_sample_{sample}")
+        text = blocks.run_deck(setting, blocks.Run("block", deck, f"* ff sample {sample}\n.temp 70\n"))
         assert blocks.printed(text, "value") == 42
-    assert len(ngspice_runs) == 1 and settings[1].reused == 1 and settings[0].reused == 0
-
-    # a run that failed is never read by the other sample
-    monkeypatch.setattr(blocks.subprocess, "run", lambda argv, stdout, **_: subprocess.CompletedProcess(argv, 1))
-    with pytest.raises(RuntimeError, match="exit code 1"):
-        blocks.run_deck(settings[0], "other", deck, "* ff sample 1\n.temp 0\n")
-    with pytest.raises(RuntimeError, match="exit code 1"):
-        blocks.run_deck(settings[1], "other", deck, "* ff sample 2\n.temp 0\n")
+        assert (setting.folder / "block.sp").exists() and (setting.folder / "block.log").exists()
+        assert setting.cpu_seconds > 0
+    assert not (fake_ngspice / "block_runs").exists()
+    assert sorted(path.name for path in fake_ngspice.iterdir() if path.is_dir()) == ["ff_sample_1", "ff_sample_2"]
 
 
-def test_a_deck_that_the_other_sample_runs_is_passed_over(tmp_path, ngspice_runs):
-    import fcntl
-    import threading
+def test_a_run_that_fails_or_prints_an_error_raises(fake_ngspice):
+    setting = setting_in(fake_ngspice / "tt")
+    for word, reason in (("crash", "exit code 3"), ("garbled", "no such vector")):
+        deck = fake_ngspice / f"{word}.sp"
+        deck.write_text(f"* a {word} deck\n")
+        with pytest.raises(RuntimeError, match=reason):
+            blocks.run_deck(setting, blocks.Run(word, deck, "* tt\n"))
 
-    decks = {}
+
+def test_the_backlog_runs_one_deck_a_step_in_order(fake_ngspice):
+    decks = []
     for name in ("first", "second"):
-        decks[name] = tmp_path / f"{name}.sp"
-        decks[name].write_text(f"* the {name} deck\ntran 1n 2n\n.print {name}\n")
-    (tmp_path / "cells.spice").write_text("* cells\n")
-    folder = tmp_path / "bench" / "tt_sample_2"
-    folder.mkdir(parents=True)
-    setting = blocks.Setting(folder, tmp_path / "header.spice", tmp_path / "cells.spice", 1.8)
-    header = "* tt sample 2\n.temp 25\n"
-
-    # the other sample holds the first deck and publishes its log a little later
-    shared = tmp_path / "bench" / "block_runs"
-    shared.mkdir()
-    key = blocks.run_key(header, "* cells\n", blocks.deck_body(decks["first"], header))
-    lock = open(shared / f"{key}.lock", "w")
-    fcntl.flock(lock, fcntl.LOCK_EX)
-
-    def publish():
-        (shared / f"{key}.log").write_text("value = 1\n")
-        fcntl.flock(lock, fcntl.LOCK_UN)
-
-    timer = threading.Timer(0.3, publish)
-    timer.start()
-    texts = blocks.run_decks(setting, [("first", decks["first"], header, ()), ("second", decks["second"], header, ())])
-    timer.join()
-    lock.close()
-    assert blocks.printed(texts["first"], "value") == 1 and blocks.printed(texts["second"], "value") == 42
-    assert ngspice_runs == ["second.sp"] and setting.reused == 1
+        decks.append(fake_ngspice / f"{name}.sp")
+        decks[-1].write_text(f"* the {name} deck\n")
+    setting = setting_in(fake_ngspice / "tt")
+    backlog = blocks.Backlog(setting, [blocks.Run(path.stem, path, "* tt\n") for path in decks])
+    assert backlog.step() and list(backlog.texts) == ["first"]
+    assert list(backlog.finish()) == ["first", "second"]
+    assert not backlog.step()
 
 
-def test_run_key_follows_the_project_files_that_a_deck_includes(tmp_path, monkeypatch):
-    included = tmp_path / "replica.spice"
-    included.write_text(".subckt replica\nc1 a b 1p\n.ends\n")
-    monkeypatch.setattr(blocks, "ROOT", tmp_path)
-    body = f'.include "{included}"\ntran 1n 2n\n'
-    before = blocks.run_key("* header\n", "* cells\n", body)
-    included.write_text(".subckt replica\nc1 a b 2p\n.ends\n")
-    assert blocks.run_key("* header\n", "* cells\n", body) != before
+def test_retention_probes_the_cells_as_the_column_names_them(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    for text, flat in ((FLAT_COLUMN, True), (SCHEMATIC_COLUMN, False)):
+        netlist = tmp_path / "cells.spice"
+        netlist.write_text(text)
+        run = blocks.retention_run(blocks.Setting(tmp_path, header, netlist, 1.8))
+        body = blocks.deck_body(blocks.ROOT / run.deck, run.models, run.changes)
+        assert ("xcell{$row}_x" in body) == flat and ("xcell{$row}.x" in body) != flat
 
+
+# Measurement of a read
+
+VDD = 1.8
+NS = 1e-9
+
+
+def ramp(time, edges):
+    """A waveform that starts at 0 V and moves between the rails with 40 ps edges centred on each given time."""
+    values, level = numpy.zeros_like(time), 0
+    for edge in edges:
+        level = VDD - level
+        values = numpy.where(time >= edge - 20e-12, numpy.interp(time, [edge - 20e-12, edge + 20e-12], [VDD - level, level]), values)
+    return values
+
+
+def read_vectors(plan, index, value, column, sae=2.5 * NS, rwl_fall=2.8 * NS, develop=2.0 * NS):
+    """Waveforms of one read at cycle index that puts value on dout: RWL at 1.5 ns after the clock edge, SAE, RWL's
+    fall and the sense nodes of the 1s as given."""
+    time = numpy.arange(0, plan.stop + 1e-12, 5e-12)
+    edge = plan.edge(index)
+    vectors = {"time": time, "v(clk)": ramp(time, [edge, edge + 25 * NS]),
+               "v(xsram.sae)": ramp(time, [edge + sae, edge + sae + 3 * NS] if sae else [])}
+    for word in range(16):
+        edges = [edge + 1.5 * NS] + ([edge + rwl_fall] if rwl_fall else []) if word == plan.cycles[index].addr else []
+        vectors[f"v(xsram.rwl{word})"] = ramp(time, edges)
+    for bit in range(16):
+        high = value >> bit & 1
+        vectors[f"v(dout{bit})"] = ramp(time, [edge + 3 * NS] if high else [])
+        vectors[f"v({column.sense_node(bit)})"] = ramp(time, [edge + develop, edge + 4 * NS] if high else [])
+    return vectors
+
+
+def one_read(word=3, value=0x00FF):
+    plan = transient.Plan()
+    plan.add()
+    plan.write(word, value)
+    return plan, plan.read(word)
+
+
+def test_a_read_drives_din_to_the_complement_of_the_stored_word():
+    plan, index = one_read()
+    assert plan.cycles[index].din == 0xFF00 and plan.cycles[index - 1].din == 0x00FF
+
+
+def test_a_read_is_judged_against_the_word_written_not_din():
+    column = Column(SCHEMATIC_COLUMN)
+    plan, index = one_read()
+    (read,) = transient.measure(plan, read_vectors(plan, index, 0x00FF, column), VDD, column)
+    assert (read.expected, read.value, read.errors) == (0x00FF, 0x00FF, 0)
+    assert read.development[0] == pytest.approx(0.5 * NS, abs=1e-12)
+    # a dout that follows din is 16 errors
+    (read,) = transient.measure(plan, read_vectors(plan, index, 0xFF00, column), VDD, column)
+    assert read.errors == 16
+
+
+def test_reading_a_word_never_written_fails():
+    plan = transient.Plan()
+    plan.write(1, 0x1234)
+    with pytest.raises(RuntimeError, match="never wrote"):
+        plan.read(2)
+    plan.add(ce=1, we=0, addr=2, din=0)
+    column = Column(SCHEMATIC_COLUMN)
+    with pytest.raises(RuntimeError, match="word 2, which it never wrote"):
+        transient.measure(plan, read_vectors(plan, 1, 0, column), VDD, column)
+
+
+def test_rwl_fall_after_sae_of_a_read():
+    column = Column(SCHEMATIC_COLUMN)
+    plan, index = one_read()
+    (read,) = transient.measure(plan, read_vectors(plan, index, 0x00FF, column), VDD, column)
+    assert read.sae - read.clk == pytest.approx(2.5 * NS, abs=1e-12)
+    assert transient.rwl_fall_after_sae([read]) == pytest.approx(0.3 * NS, abs=1e-12)
+    # a word line that falls before SAE gives a negative figure, never its size
+    (read,) = transient.measure(plan, read_vectors(plan, index, 0x00FF, column, rwl_fall=2.2 * NS), VDD, column)
+    assert transient.rwl_fall_after_sae([read]) == pytest.approx(-0.3 * NS, abs=1e-12)
+
+
+def test_rwl_fall_after_sae_is_the_latest_in_either_order():
+    early, late = Read(0, 0, 5, sae=10 * NS, rwl_fall=10.3 * NS), Read(1, 0, 5, sae=60 * NS, rwl_fall=60.7 * NS)
+    assert transient.rwl_fall_after_sae([early, late]) == pytest.approx(0.7 * NS)
+    assert transient.rwl_fall_after_sae([late, early]) == pytest.approx(0.7 * NS)
+
+
+def test_a_read_without_sae_or_rwl_fall_fails():
+    column = Column(SCHEMATIC_COLUMN)
+    plan, index = one_read()
+    (read,) = transient.measure(plan, read_vectors(plan, index, 0x00FF, column, rwl_fall=None), VDD, column)
+    assert read.rwl is not None and read.rwl_fall is None
+    with pytest.raises(RuntimeError, match="no read word line fall"):
+        transient.rwl_fall_after_sae([read])
+    (read,) = transient.measure(plan, read_vectors(plan, index, 0x00FF, column, sae=None), VDD, column)
+    with pytest.raises(RuntimeError, match="no SAE"):
+        transient.rwl_fall_after_sae([read])
+    with pytest.raises(RuntimeError, match="no read"):
+        transient.rwl_fall_after_sae([])
+
+
+def test_a_run_without_sae_saved_fails():
+    column = Column(SCHEMATIC_COLUMN)
+    plan, index = one_read()
+    vectors = read_vectors(plan, index, 0x00FF, column)
+    del vectors["v(xsram.sae)"]
+    with pytest.raises(RuntimeError, match="saved no"):
+        transient.measure(plan, vectors, VDD, column)
 
 # Column nets
 
@@ -272,6 +367,7 @@ FLAT_COLUMN = """.subckt column din clk pre_b park sae dout vdd vdda vss
 X0 vss xcell0_x xcell0_q vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 X1 xsense_sense rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 Cw0 rbl vss 1e-15
+Cw1 rbl xsense_sense 0.5f
 .ends
 """
 
@@ -279,21 +375,25 @@ Cw0 rbl vss 1e-15
 def test_a_schematic_column_is_hierarchical(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt bitcell wbl rbl wwl rwl lcl vdda vss\n.ends\n" + SCHEMATIC_COLUMN)
-    flat = transient.flat_column(netlist)
-    assert not flat
-    assert transient.sense_node(flat, 3) == "xsram.xarray.xcol3.xsense.sense"
+    column = Column.read(netlist)
+    assert not column.flat
+    assert column.sense_node(3) == "xsram.xarray.xcol3.xsense.sense"
 
 
-def test_an_extracted_column_is_flat(tmp_path):
+def test_an_extracted_column_is_flat_and_carries_its_capacitance(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(FLAT_COLUMN + SCHEMATIC_COLUMN.replace("column", "other"))
-    flat = transient.flat_column(netlist)
-    assert flat
-    assert transient.sense_node(flat, 15) == "xsram.xarray.xcol15.xsense_sense"
+    column = Column.read(netlist)
+    assert column.flat
+    assert column.sense_node(15) == "xsram.xarray.xcol15.xsense_sense"
+    assert column.net(2, "xcell0", "qb") == "xsram.xarray.xcol2.xcell0_qb"
+    assert column.capacitance["rbl"] == pytest.approx(1.5e-15) and column.capacitance["xsense_sense"] == pytest.approx(0.5e-15)
 
 
 def test_a_netlist_without_a_column_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt bitcell wbl rbl wwl rwl lcl vdda vss\n.ends\n")
+    with pytest.raises(ValueError, match="no column"):
+        Column.read(netlist)
     with pytest.raises(RuntimeError, match="no column"):
-        transient.flat_column(netlist)
+        blocks.Setting(tmp_path, tmp_path / "header.spice", netlist, 1.8).column

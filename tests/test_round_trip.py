@@ -3,8 +3,9 @@
 import numpy
 import pytest
 
-from newel.round_trip import VDDA_RAMP, high_nodes, pulsed, round_trip, settle_time, wakeup
-from newel.transient import PERIOD, WORDS, pattern
+from newel.extraction import Column
+from newel.round_trip import VDDA_RAMP, WORDS, high_nodes, pulsed, round_trip, settle_time, wakeup
+from newel.transient import ALL_ONES, BITS, PERIOD, pattern
 
 NS = 1e-9
 VDD = 1.62
@@ -93,14 +94,24 @@ def test_plan_releases_between_idle_cycles_and_reads_before_any_write():
     trip = round_trip(4, VDD, VRET)
     cycles = trip.plan.cycles
     release = trip.release
-    assert trip.clocked < 50
+    assert trip.clocked <= 20
     assert cycles[release - 1].ret == 1 and cycles[release].ret == 0
     assert cycles[release - 1].ce == 0 and cycles[release].ce == 0
     reads = cycles[release + 1:]
-    assert [cycle.addr for cycle in reads] == list(range(WORDS))
-    assert all(cycle.ce and not cycle.we for cycle in reads)
-    assert [cycle.din for cycle in reads] == pattern(0)
+    writes = [cycle for cycle in cycles[:release] if cycle.ce]
+    assert all(cycle.we for cycle in writes) and all(cycle.ce and not cycle.we for cycle in reads)
+    assert [cycle.addr for cycle in reads] == [cycle.addr for cycle in writes] == list(WORDS)
+    # din moves to the complement of the word read
+    assert [cycle.din for cycle in reads] == [pattern(0)[word] ^ ALL_ONES for word in WORDS]
     assert all(cycle.trim == 4 for cycle in cycles)
+
+
+def test_the_words_kept_hold_both_values_in_every_bit_and_address_bit():
+    data = round_trip(4, VDD, VRET).data
+    for bit in range(BITS):
+        assert {value >> bit & 1 for value in data.values()} == {0, 1}
+    for bit in range(4):
+        assert {word >> bit & 1 for word in data} == {0, 1}
 
 
 def test_plan_stops_the_clock_through_the_vdda_excursion():
@@ -115,8 +126,11 @@ def test_plan_stops_the_clock_through_the_vdda_excursion():
     assert trip.wait == pytest.approx(trip.plan.edge(trip.release) - PERIOD / 2 - (back - VDDA_RAMP))
 
 
+SCHEMATIC_COLUMN = ".subckt column rbl vss\nxcell0 wbl rbl wwl0 rwl0 lcl0 vdda vss bitcell\nxsense rbl sae dout vdd vss sense_stage\n.ends\n"
+
+
 def test_high_nodes_follow_the_stored_bit():
-    nodes = high_nodes(pattern(0), flat=False)
+    nodes = high_nodes(dict(enumerate(pattern(0))), Column(SCHEMATIC_COLUMN))
     assert len(nodes) == 256
     # word 0 bit 0 holds 0 and word 0 bit 1 holds 1 in the checkerboard
     assert nodes[0] == "xsram.xarray.xcol0.xcell0.q"
@@ -124,7 +138,15 @@ def test_high_nodes_follow_the_stored_bit():
 
 
 def test_high_nodes_of_an_extracted_column_are_flat():
-    nodes = high_nodes(pattern(1), flat=True)
+    column = Column(".subckt column rbl vss\nX1 xsense_sense rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1\n.ends\n")
+    nodes = high_nodes({0: pattern(1)[0], 1: pattern(1)[1]}, column)
     assert nodes[0] == "xsram.xarray.xcol0.xcell0_qb"
     assert nodes[17] == "xsram.xarray.xcol1.xcell1_qb"
     assert nodes[16] == "xsram.xarray.xcol0.xcell1_q"
+
+
+def test_high_nodes_cover_the_written_words_alone():
+    trip = round_trip(4, VDD, VRET)
+    nodes = high_nodes(trip.data, Column(SCHEMATIC_COLUMN))
+    assert len(nodes) == len(WORDS) * BITS
+    assert nodes[BITS] == f"xsram.xarray.xcol0.xcell{WORDS[1]}.qb"

@@ -1,0 +1,32 @@
+"""Trim search on a corner's block runs"""
+
+import subprocess
+import sys
+
+from newel import blocks, model
+
+
+def trim(setting, leakage=False):
+    """The corner's block runs, then the trim search on their model: (parameters, the search's verdict)."""
+    parameters = blocks.characterise(setting, leakage)
+    found = model.search(setting.folder / "model.txt", setting.folder / "trim")
+    blocks.progress(f"trim search kept code {found['code']}{' and raised trim_fail' if found['fail'] else ''}")
+    return parameters, found
+
+
+def main():
+    try:
+        setting = blocks.Setting.from_environment()
+        _, found = trim(setting, leakage=True)
+    except (RuntimeError, subprocess.SubprocessError) as error:
+        print(f"trim search failed: {error}", file=sys.stderr)
+        return 1
+    print(f"trim_code = {found['code']}")
+    print(f"trim_fail = {int(found['fail'])}")
+    print(f"model_access_ns = {found['model_access_ns']:.3f}")
+    print(f"cpu_s = {setting.cpu_seconds:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
