@@ -11,9 +11,11 @@ vbench vbench 0 {vdd}
 
 * write a 1 over a stored 0, clear the flop, then read with SAE at the trial time
 vwre wre_source 0 pwl(0 0 1n 0 1.1n {vdd} 26n {vdd} 26.1n 0)
-vrde rde_source 0 pwl(0 0 52n 0 52.1n {vdd} 56n {vdd} 56.1n 0)
-* the precharge returns a gate after SAE, as in the control
-vpre pre_source 0 pwl(0 0 51.5n 0 51.6n {vdd} {52n+fire} {vdd} {52.1n+fire} 0)
+* The data word lines end just after SAE rises, a gate after the replica's stop, and the precharge returns
+* about 0.6 ns after SAE, once they have fallen, as the control and the replica do at tt. rde stays up for
+* at least 0.2 ns, so that the PWL stays in order when the bisection tries a very early SAE.
+vrde rde_source 0 pwl(0 0 52n 0 52.1n {vdd} {52n+max(fire, 0.3n)} {vdd} {52.1n+max(fire, 0.3n)} 0)
+vpre pre_source 0 pwl(0 0 51.5n 0 51.6n {vdd} {52.6n+fire} {vdd} {52.7n+fire} 0)
 vsae sae_source 0 pwl(0 0 40n 0 40.1n {vdd} 42n {vdd} 42.1n 0 {51.9n+fire} 0 {52n+fire} {vdd} {54n+fire} {vdd} {54.1n+fire} 0)
 vdata data_source 0 {vdd}
 rsel vbench sel 1k
