@@ -397,3 +397,26 @@ def test_a_netlist_without_a_column_fails(tmp_path):
         Column.read(netlist)
     with pytest.raises(RuntimeError, match="no column"):
         blocks.Setting(tmp_path, tmp_path / "header.spice", netlist, 1.8).column
+
+
+# Memory slots
+
+def test_a_die_works_through_its_backlog_while_every_slot_is_taken(tmp_path, monkeypatch):
+    import fcntl
+
+    monkeypatch.setattr(transient, "SLOT_FOLDER", tmp_path)
+    monkeypatch.setattr(transient, "SLOT_GB", 1e6)
+    other = open(tmp_path / "slot0", "w")
+    fcntl.flock(other, fcntl.LOCK_EX)
+    steps = []
+
+    def idle():
+        # the other die leaves its slot after the second step
+        steps.append(len(steps))
+        if len(steps) == 2:
+            fcntl.flock(other, fcntl.LOCK_UN)
+        return True
+
+    with transient.memory_slot(idle):
+        assert steps == [0, 1]
+    other.close()
