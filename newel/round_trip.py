@@ -18,7 +18,8 @@ WAKE_CYCLES = 2
 WORDS = (0, 3, 5, 10, 12, 15)
 # A high storage node is awake within this share of vdd
 AWAKE_BAND = 0.05
-REFRESH_WWL = "xsram.xreplica.refresh_wwl"
+# Refresh word line of each replica group; code k enables groups 0 to 7 - k, and group 0 at every code
+REFRESH_LINE = "xsram.xreplica.w{group}"
 WRITE_PULSE = "xsram.wre"
 
 
@@ -71,6 +72,11 @@ def round_trip(code, vdd, vret):
     for word in data:
         plan.read(word, trim=code)
     return Trip(plan, data, rise, release)
+
+
+def refresh_lines(code):
+    """The refresh word lines of the replica groups that the code enables."""
+    return [REFRESH_LINE.format(group=group) for group in range(8 - code)]
 
 
 def high_nodes(data, column):
@@ -149,11 +155,12 @@ def run():
     # Simulate the round trip
     trip = round_trip(code, vdd, vret)
     nodes = high_nodes(trip.data, setting.column)
+    refreshing = refresh_lines(code)
     progress(f"{len(trip.plan.cycles)} cycles of which {trip.clocked} clocked, {len(trip.data)} words written, "
              f"vdda at {vret} V for {VDDA_HOLD * 1e9:.0f} ns between {VDDA_RAMP * 1e9:.0f} ns ramps, "
              f"din at the complement of the word in every read")
     vectors, _, seconds = simulate(trip.plan, "round_trip", setting.folder, setting.header_path, setting.netlist,
-                                   setting.column, saves=("vdda", REFRESH_WWL, WRITE_PULSE, *nodes))
+                                   setting.column, saves=("vdda", *refreshing, WRITE_PULSE, *nodes))
     progress(f"took {seconds:.0f} CPU seconds, {seconds / trip.clocked:.2f} s per clocked cycle")
 
     # Check the supply excursion
@@ -177,9 +184,11 @@ def run():
 
     # Find the refresh in the blocked cycle
     start, stop = trip.plan.edge(trip.release), first_read
-    refreshed = pulsed(vectors, REFRESH_WWL, vdd / 2, start, stop)
+    missed = [line for line in refreshing if not pulsed(vectors, line, vdd / 2, start, stop)]
+    refreshed = not missed
     written = pulsed(vectors, WRITE_PULSE, vdd / 2, start, stop)
-    progress(f"blocked cycle: replica refresh {'seen' if refreshed else 'missing'}, "
+    progress(f"blocked cycle: {len(refreshing) - len(missed)} of the {len(refreshing)} enabled replica groups refreshed"
+             f"{' (' + ', '.join(missed) + ' missing)' if missed else ''}, "
              f"{'a data row written' if written else 'no data row written'}")
 
     figure("trim_code", code)

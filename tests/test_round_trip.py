@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 from newel.extraction import Column
-from newel.round_trip import VDDA_RAMP, WORDS, high_nodes, pulsed, round_trip, settle_time, wakeup
+from newel.round_trip import VDDA_RAMP, WORDS, high_nodes, pulsed, refresh_lines, round_trip, settle_time, wakeup
 from newel.transient import ALL_ONES, BITS, PERIOD, pattern
 
 NS = 1e-9
@@ -88,6 +88,13 @@ def test_refresh_pulse_is_found_only_in_its_window():
     # a line that rises and stays up is no pulse
     vectors["v(wwl)"] = numpy.where(time > 30 * NS, VDD, 0.0)
     assert not pulsed(vectors, "wwl", VDD / 2, 25 * NS, 75 * NS)
+
+
+def test_the_refresh_is_looked_for_on_every_enabled_group():
+    # codes 0 to 7 enable 39, 31, 25, 20, 16, 13, 10 and 8 of the replica cells, in groups of 8 2 3 3 4 5 6 8
+    assert refresh_lines(7) == ["xsram.xreplica.w0"]
+    assert refresh_lines(5) == ["xsram.xreplica.w0", "xsram.xreplica.w1", "xsram.xreplica.w2"]
+    assert len(refresh_lines(0)) == 8
 
 
 def test_plan_releases_between_idle_cycles_and_reads_before_any_write():
