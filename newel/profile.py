@@ -10,10 +10,10 @@ from pathlib import Path
 import numpy
 
 from newel import transient
-from newel.blocks import Setting, kept_code
+from newel.blocks import Setting
+from newel.trim import trim
 from newel.transient import BITS, PERIOD, Plan, figure, pattern
 
-ALL_ONES = (1 << BITS) - 1
 PAIRS = 6
 MEASURED_PAIRS = 4
 # Each block's vdd port, by instance in the macro's top level; the row drivers' LCL drivers stay on vdda
@@ -45,12 +45,12 @@ def profile_plan(code, pairs=PAIRS):
     plan, data, pairs_run = Plan(), pattern(0), []
     plan.add(trim=code)
     for word in range(pairs):
-        write = plan.add(ce=1, we=1, addr=word, din=data[word], trim=code)
-        read = plan.add(ce=1, we=0, addr=word, din=data[word] ^ ALL_ONES, trim=code)
+        write = plan.write(word, data[word], trim=code)
+        read = plan.read(word, trim=code)
         pairs_run.append((write, read, word))
 
     # Close the last read with the next write, so that its low phase sees the pattern's own input changes
-    plan.add(ce=1, we=1, addr=pairs, din=data[pairs], trim=code)
+    plan.write(pairs, data[pairs], trim=code)
     return plan, pairs_run
 
 
@@ -115,10 +115,17 @@ def split_supplies(text, folder, blocks=BLOCKS):
 
 
 def split_deck(text, top, blocks=BLOCKS):
-    """A macro deck that includes the split top level, feeds each block net from vdd through a 0 V source and
-    saves the sources' currents."""
+    """A macro deck that includes the split top level, gives each block net a supply of its own with vdd's ramp
+    and level, and saves the supplies' currents.
+
+    Each block gets a source to ground, not a 0 V source in series with vdd: with the series sources the run
+    took four times as long and stopped at 21.6 ns with a time step too small.
+    """
     nets = " ".join(supply_net(key) for key, _, _ in blocks)
-    sources = "\n".join(f"{supply_source(key)} vdd {supply_net(key)} 0" for key, _, _ in blocks)
+    ramp = re.search(r"(?m)^vdd vdd 0 (.*)$", text)
+    if ramp is None:
+        raise RuntimeError("the macro deck has no vdd source to copy")
+    sources = "\n".join(f"{supply_source(key)} {supply_net(key)} 0 {ramp[1]}" for key, _, _ in blocks)
     currents = " ".join(f"i({supply_source(key)})" for key, _, _ in blocks)
     changes = [
         (r'(?m)^\.include "[^"\n]*spice/newel_sram\.spice"$', lambda match: f'.include "{top}"'),
@@ -133,7 +140,7 @@ def split_deck(text, top, blocks=BLOCKS):
     return text
 
 
-def simulate_split(plan, folder, header, netlist, top):
+def simulate_split(plan, folder, header, netlist, column, top):
     """Run the plan through the macro bench's simulate, its deck split.
 
     simulate writes its deck through transient.deck, so that writer is wrapped for this run alone and put back.
@@ -145,7 +152,7 @@ def simulate_split(plan, folder, header, netlist, top):
 
     transient.deck = written
     try:
-        return transient.simulate(plan, "profile", folder, header, netlist)
+        return transient.simulate(plan, "profile", folder, header, netlist, column)
     finally:
         transient.deck = original
 
@@ -194,9 +201,11 @@ def vector(vectors, name):
 def measure(plan, pairs, vectors, blocks=BLOCKS):
     """Each block's charge in the write and read cycles of the last pairs, and the total of vdd and vdda."""
     time = vector(vectors, "time")
-    currents = {label: vector(vectors, f"i({supply_source(key)})") for key, label, _ in blocks}
+    currents = {label: -vector(vectors, f"i({supply_source(key)})") for key, label, _ in blocks}
     currents[VDDA_LABEL] = -vector(vectors, "i(vdda)")
     total = -(vector(vectors, "i(vdd)") + vector(vectors, "i(vdda)"))
+    for key, _, _ in blocks:
+        total = total - vector(vectors, f"i({supply_source(key)})")
 
     rows = [Row(label) for label in currents] + [Row("total I(vdd) + I(vdda)")]
     for write, read, _ in pairs[-MEASURED_PAIRS:]:
@@ -257,7 +266,8 @@ def run():
     # Choose the code
     code, block_seconds = requested_code(), 0.0
     if code is None:
-        code, trim_fail, block_seconds = kept_code(setting)
+        _, found = trim(setting)
+        code, trim_fail, block_seconds = found["code"], found["fail"], setting.cpu_seconds
         progress(f"kept code {code}{', trim_fail raised' if trim_fail else ''}, {block_seconds:.0f} CPU seconds of block runs")
     else:
         progress(f"code {code} as asked")
@@ -274,7 +284,7 @@ def run():
     plan, pairs = profile_plan(code)
     progress(f"{len(plan.cycles)} cycles: idle, {len(pairs)} write and read pairs, the next write; "
              f"the last {MEASURED_PAIRS} pairs measured")
-    vectors, _, seconds = simulate_split(plan, setting.folder, header, setting.netlist, top)
+    vectors, _, seconds = simulate_split(plan, setting.folder, header, setting.netlist, setting.column, top)
     progress(f"took {seconds:.0f} CPU seconds, {seconds / len(plan.cycles):.2f} s per cycle")
 
     # Measure and report

@@ -8,6 +8,7 @@ import numpy
 import pytest
 
 from newel import profile, transient
+from newel.extraction import Column
 from newel.transient import Plan, pattern
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -111,11 +112,11 @@ def test_the_deck_includes_the_split_top_level(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt column din clk vdd vdda vss\nxsense rbl sae dout vdd vss sense_stage\n.ends column\n")
     plan, _ = profile.profile_plan(5)
-    deck = transient.deck(plan, tmp_path / "header.spice", netlist, tmp_path / "profile.raw", "profile")
+    deck = transient.deck(plan, tmp_path / "header.spice", netlist, Column.read(netlist), tmp_path / "profile.raw", "profile")
     split = profile.split_deck(deck, tmp_path / "top.spice")
     assert f'.include "{tmp_path / "top.spice"}"' in split and "spice/newel_sram.spice" not in split
     assert re.search(r"(?m)^xsram .* vdd vdda 0 vdd_replica vdd_periphery vdd_control vdd_rows newel_sram$", split)
-    assert re.search(r"(?m)^vsupply_rows vdd vdd_rows 0$", split)
+    assert re.search(r"(?m)^vsupply_rows vdd_rows 0 PWL\(0 0 \S+ \{vdd\}\)$", split)
     assert re.search(r"(?m)^save .* i\(vdd\) i\(vdda\) i\(vsupply_replica\) .* i\(vsupply_rows\)$", split)
 
     # a deck without a save line fails
@@ -171,7 +172,8 @@ def test_a_missing_vector_fails():
 def test_parts_that_miss_the_total_fail():
     plan, pairs = profile.profile_plan(5)
     vectors = currents()
-    vectors["i(vdd)"] = vectors["i(vdd)"] * 1.02
+    # a current left on vdd itself belongs to no block
+    vectors["i(vdd)"] = vectors["i(vsupply_rows)"] * 5
     with pytest.raises(RuntimeError, match="add up to"):
         profile.measure(plan, pairs, vectors)
 

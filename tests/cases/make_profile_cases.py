@@ -53,5 +53,6 @@ with path.open("w") as out:
     for time, current in rows:
         blocks = [current[name] for name in ("replica", "periphery", "control", "rows")]
         vdda = current["vdda"] + VDDA_LEAKAGE
-        out.write(",".join(f"{value:.9e}" for value in (time, 0.0 - sum(blocks), 0.0 - vdda, *blocks)) + "\n")
+        # Each block has a supply of its own, so vdd itself feeds nothing and every supply's current is negative
+        out.write(",".join(f"{value:.9e}" for value in (time, 0.0, 0.0 - vdda, *(0.0 - block for block in blocks))) + "\n")
 print(f"wrote {path.name}, {len(rows)} points")
