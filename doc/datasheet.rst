@@ -90,14 +90,15 @@ the return of vdda leaves every stored 1 in its slowest read state, so you can r
 
 The wake-up time follows vdda. In the retention round trips at ss and fs (1.62 V, 0 C, vret 1.14 V,
 extracted column and replica, CI run of commit 2cf68fc), vdda was ramped back over 500 ns, and every cell's
-high storage node was within 5 % of vdd 416 ns after the ramp started. The bench releases ret 575 ns after the ramp starts,
-and every word then read back right before any write.
+high storage node was within 5 % of vdd 416 ns after the ramp started. The bench writes six words that hold
+both values in every bit, releases ret 575 ns after the ramp starts, and reads each word back before any
+write.
 
 Production trim
 ---------------
 
-The sense stage fires when the replica bitline trips, and trim[2:0] sets how many of the 39 replica cells
-pull it down: codes 0 to 7 enable 39, 31, 25, 20, 16, 13, 10 and 8 cells. Adjacent codes differ in sense
+The sense stage fires when the replica bitline trips, and trim[2:0] sets how many of the 38 replica cells
+pull it down: codes 0 to 7 enable 38, 31, 25, 20, 16, 13, 10 and 8 cells. Adjacent codes differ in sense
 delay by 1.2 to 1.35 times. You trim each die once, at test, with the trim search logic or an equivalent
 tester program:
 
@@ -131,10 +132,11 @@ The column and the replica are drawn by one Magic script (layout/core.tcl) and p
 LVS match in their own sign-off configurations. The bitcell is 3.45 by 3.025 um. The column (12.3 by
 59.0 um) stacks its 16 cells above three rows of periphery: the write driver, the output flop, and the
 precharge, park and sense devices. Its word lines run across its whole width on metal 2, so columns abut,
-and its other ports are at its bottom edge. The replica (48.7 by 81.5 um) holds its 39 cells in two
-columns with a dummy row at each end, the bitline load (one 20.8 by 20.8 um MIM capacitor), the trip and
-lead devices, and a row of kit cells for the trim gating, read stop, SAE buffer and refresh drivers. Its
-ports are on its left edge.
+and its other ports are at its bottom edge. The replica (77.2 by 79.8 um) holds its 38 cells in two
+columns with a dummy row at each end, the bitline load (one 20.8 by 20.8 um MIM capacitor), the precharge,
+trip and lead devices, and a row of kit cells for the trim decoder with its group word line and refresh
+gates, the read stop, the SAE buffer and the word line lead's last stage, joined on fixed channel tracks.
+Its ports are labelled where their wires start inside the cell.
 
 .. image:: figures/column_layout.png
    :width: 20%

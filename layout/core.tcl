@@ -439,19 +439,21 @@ set row_cells {
     tapvpwrvgnd_1 {VGND vss}
     and2_2 {A rder_open B vdd X g0}  and2_1 {A rder_open B en4 X g4}  and2_2 {A rder_open B en7 X g7}
     tapvpwrvgnd_1 {VPWR vdd}  inv_1 {A trim2 Y en4}  nor3_1 {A trim0 B trim1 C trim2 Y en7}
-    and2_1 {A wre B vdd X w0}  inv_1 {A w0 Y l0}  and2_1 {A wre B en4 X w4}  inv_1 {A w4 Y l4}
-    tapvpwrvgnd_1 {VGND vss}  and2_1 {A wre B en7 X w7}  inv_1 {A w7 Y l7}  tapvpwrvgnd_1 {VPWR vdd}
+    and2_1 {A rfe_late B vdd X w0}  nand2_1 {A rfe_early B vdd Y l0}  and2_1 {A rfe_late B en4 X w4}  nand2_1 {A rfe_early B en4 Y l4}
+    tapvpwrvgnd_1 {VGND vss}  and2_1 {A rfe_late B en7 X w7}  nand2_1 {A rfe_early B en7 Y l7}  tapvpwrvgnd_1 {VPWR vdd}
     and2_1 {A rder_open B en1 X g1}  and2_1 {A rder_open B en2 X g2}  and2_1 {A rder_open B en3 X g3}
     and2_1 {A rder_open B en5 X g5}  and2_2 {A rder_open B en6 X g6}  tapvpwrvgnd_1 {VGND vss}
     nand3_1 {A trim0 B trim1 C trim2 Y en1}  nand2_1 {A trim1 B trim2 Y en2}
-    o21ai_1 {A1 trim0 A2 trim1 B1 trim2 Y en3}  and2_1 {A wre B en1 X w1}  inv_1 {A w1 Y l1}
-    and2_1 {A wre B en2 X w2}  inv_1 {A w2 Y l2}  tapvpwrvgnd_1 {VPWR vdd}
-    and2_1 {A wre B en3 X w3}  inv_1 {A w3 Y l3}  tapvpwrvgnd_1 {VGND vss}
+    o21ai_1 {A1 trim0 A2 trim1 B1 trim2 Y en3}  and2_1 {A rfe_late B en1 X w1}  nand2_1 {A rfe_early B en1 Y l1}
+    and2_1 {A rfe_late B en2 X w2}  nand2_1 {A rfe_early B en2 Y l2}  tapvpwrvgnd_1 {VPWR vdd}
+    and2_1 {A rfe_late B en3 X w3}  nand2_1 {A rfe_early B en3 Y l3}  tapvpwrvgnd_1 {VGND vss}
     nor2b_2 {A trip B_N rder Y rder_open}  nand2_1 {A rder_open B vdd Y lead_b}  fill_2 {}
     and2_4 {A lead B rder_open X rde}  buf_4 {A trip X sae}  tapvpwrvgnd_1 {VPWR vdd}
     a21oi_1 {A1 trim0 A2 trim1 B1 trim2 Y en5}  nor2_1 {A trim1 B trim2 Y en6}
-    and2_1 {A wre B en5 X w5}  inv_1 {A w5 Y l5}  tapvpwrvgnd_1 {VGND vss}
-    and2_1 {A wre B en6 X w6}  inv_1 {A w6 Y l6}  tapvpwrvgnd_1 {VPWR vdd}
+    and2_1 {A rfe_late B en5 X w5}  nand2_1 {A rfe_early B en5 Y l5}  tapvpwrvgnd_1 {VGND vss}
+    and2_1 {A rfe_late B en6 X w6}  nand2_1 {A rfe_early B en6 Y l6}  tapvpwrvgnd_1 {VPWR vdd}
+    dlygate4sd3_1 {A wre X rfe_delayed}  or2_1 {A wre B rfe_delayed X rfe_early}
+    and2_1 {A wre B rfe_delayed X rfe_late}  tapvpwrvgnd_1 {VGND vss}
 }
 
 # Kit cell widths and the pin spots used, in the cell's own um
@@ -471,14 +473,17 @@ set kit_cells {
     and2_4 {3.22 {A {0.28 1.19} B {0.79 1.19} X {3.0 1.19}}}
     buf_4 {2.76 {A {0.235 1.19} X {1.615 1.19}}}
     nor2b_2 {3.22 {A {0.695 1.19} B_N {2.995 1.19} Y {1.615 0.51}}}
+    or2_1 {2.30 {A {1.145 1.19} B {0.235 1.19} X {2.025 1.19}}}
+    dlygate4sd3_1 {3.68 {A {0.43 1.19} X {3.455 1.19}}}
 }
 
 # Channel tracks, counted down from the kit row, for the nets with more than one stub.
 # No two nets that move in a read lie on neighbouring tracks where their spans meet.
 set tracks {
-    rder_open 0 en4 1 en1 1 g4 2 en7 2 g5 2 l3 2 trip 2 trim2 3 g7 4 w4 4 en2 4 w0 5 en3 5 vdd 6 l0 7
-    en5 7 l4 8 w2 8 trim1 9 w7 10 l2 10 l7 11 w3 11 trim0 12 wre 13 g1 14 en6 14 vss 15 g0 16 rbl 16
-    w5 17 g2 18 w6 18 l6 19 g3 20 pre_b 20 park 20 w1 21 lead_b 21 g6 22 l1 23 lead 23 l5 24
+    rfe_late 0 rfe_early 1 wre 2 rfe_delayed 3 rder_open 4 en4 5 en1 5 g4 6 en7 6 g5 6 l3 6 trip 6 trim2 7
+    g7 8 w4 8 en2 8 w0 9 en3 9 vdd 10 l0 11 en5 11 l4 12 w2 12 trim1 13 w7 14 l2 14 l7 15 w3 15 trim0 16 g1 17
+    en6 17 vss 18 g0 19 rbl 19 w5 20 g2 21 w6 21 l6 22 g3 23 pre_b 23 park 23 w1 24 lead_b 24 g6 25 l1 26
+    lead 26 l5 27
 }
 
 set stubs {}

@@ -110,60 +110,81 @@ C {devices/lab_pin.sym} 440 800 0 0 {name=l47 lab=en7}
 C {devices/lab_pin.sym} 560 780 0 1 {name=l48 lab=g7}
 T {xg7 7 cells, drive 2} 600 770 0 0 0.2 0.2 {}
 T {group refresh gates} 880 -260 0 0 0.3 0.3 {}
-T {refresh only the groups that the code enables; each lcl rises after its own wwl falls} 880 -230 0 0 0.2 0.2 {}
-C {sky130_stdcells/and2_1.sym} 1000 -200 0 0 {name=xw0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 940 -220 0 0 {name=l100 lab=rfe}
-C {devices/lab_pin.sym} 940 -180 0 0 {name=l101 lab=vdd}
-C {devices/lab_pin.sym} 1060 -200 0 1 {name=l102 lab=w0}
-C {sky130_stdcells/inv_1.sym} 1200 -200 0 0 {name=xl0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1160 -200 0 0 {name=l103 lab=w0}
-C {devices/lab_pin.sym} 1240 -200 0 1 {name=l104 lab=l0}
-C {sky130_stdcells/and2_1.sym} 1000 -60 0 0 {name=xw1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 940 -80 0 0 {name=l105 lab=rfe}
-C {devices/lab_pin.sym} 940 -40 0 0 {name=l106 lab=en1}
-C {devices/lab_pin.sym} 1060 -60 0 1 {name=l107 lab=w1}
-C {sky130_stdcells/inv_1.sym} 1200 -60 0 0 {name=xl1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1160 -60 0 0 {name=l108 lab=w1}
-C {devices/lab_pin.sym} 1240 -60 0 1 {name=l109 lab=l1}
-C {sky130_stdcells/and2_1.sym} 1000 80 0 0 {name=xw2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 940 60 0 0 {name=l110 lab=rfe}
-C {devices/lab_pin.sym} 940 100 0 0 {name=l111 lab=en2}
-C {devices/lab_pin.sym} 1060 80 0 1 {name=l112 lab=w2}
-C {sky130_stdcells/inv_1.sym} 1200 80 0 0 {name=xl2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1160 80 0 0 {name=l113 lab=w2}
-C {devices/lab_pin.sym} 1240 80 0 1 {name=l114 lab=l2}
-C {sky130_stdcells/and2_1.sym} 1000 220 0 0 {name=xw3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 940 200 0 0 {name=l115 lab=rfe}
-C {devices/lab_pin.sym} 940 240 0 0 {name=l116 lab=en3}
-C {devices/lab_pin.sym} 1060 220 0 1 {name=l117 lab=w3}
-C {sky130_stdcells/inv_1.sym} 1200 220 0 0 {name=xl3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1160 220 0 0 {name=l118 lab=w3}
-C {devices/lab_pin.sym} 1240 220 0 1 {name=l119 lab=l3}
-C {sky130_stdcells/and2_1.sym} 1000 360 0 0 {name=xw4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 940 340 0 0 {name=l120 lab=rfe}
-C {devices/lab_pin.sym} 940 380 0 0 {name=l121 lab=en4}
-C {devices/lab_pin.sym} 1060 360 0 1 {name=l122 lab=w4}
-C {sky130_stdcells/inv_1.sym} 1200 360 0 0 {name=xl4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1160 360 0 0 {name=l123 lab=w4}
-C {devices/lab_pin.sym} 1240 360 0 1 {name=l124 lab=l4}
-C {sky130_stdcells/and2_1.sym} 1000 500 0 0 {name=xw5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 940 480 0 0 {name=l125 lab=rfe}
-C {devices/lab_pin.sym} 940 520 0 0 {name=l126 lab=en5}
-C {devices/lab_pin.sym} 1060 500 0 1 {name=l127 lab=w5}
-C {sky130_stdcells/inv_1.sym} 1200 500 0 0 {name=xl5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1160 500 0 0 {name=l128 lab=w5}
-C {devices/lab_pin.sym} 1240 500 0 1 {name=l129 lab=l5}
-C {sky130_stdcells/and2_1.sym} 1000 640 0 0 {name=xw6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 940 620 0 0 {name=l130 lab=rfe}
-C {devices/lab_pin.sym} 940 660 0 0 {name=l131 lab=en6}
-C {devices/lab_pin.sym} 1060 640 0 1 {name=l132 lab=w6}
-C {sky130_stdcells/inv_1.sym} 1200 640 0 0 {name=xl6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1160 640 0 0 {name=l133 lab=w6}
-C {devices/lab_pin.sym} 1240 640 0 1 {name=l134 lab=l6}
-C {sky130_stdcells/and2_1.sym} 1000 780 0 0 {name=xw7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 940 760 0 0 {name=l135 lab=rfe}
-C {devices/lab_pin.sym} 940 800 0 0 {name=l136 lab=en7}
-C {devices/lab_pin.sym} 1060 780 0 1 {name=l137 lab=w7}
-C {sky130_stdcells/inv_1.sym} 1200 780 0 0 {name=xl7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1160 780 0 0 {name=l138 lab=w7}
-C {devices/lab_pin.sym} 1240 780 0 1 {name=l139 lab=l7}
+T {Each group opens its loop (lcl low) before its wwl rises and closes it only after wwl has fallen,} 880 -230 0 0 0.2 0.2 {}
+T {because a wwl and an lcl both high join the replica cell's qb (vdd) to wbl (vss) through x.} 880 -210 0 0 0.2 0.2 {}
+T {rfe_early rises with rfe and falls a gate delay late, rfe_late rises a gate delay late and falls with rfe.} 880 -190 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} 1000 -400 0 0 {name=xd VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 960 -400 0 0 {name=l100 lab=rfe}
+C {devices/lab_pin.sym} 1040 -400 0 1 {name=l101 lab=rfe_delayed}
+C {sky130_stdcells/or2_1.sym} 1300 -440 0 0 {name=xo VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1240 -460 0 0 {name=l102 lab=rfe}
+C {devices/lab_pin.sym} 1240 -420 0 0 {name=l103 lab=rfe_delayed}
+C {devices/lab_pin.sym} 1360 -440 0 1 {name=l104 lab=rfe_early}
+C {sky130_stdcells/and2_1.sym} 1300 -340 0 0 {name=xa VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1240 -360 0 0 {name=l105 lab=rfe}
+C {devices/lab_pin.sym} 1240 -320 0 0 {name=l106 lab=rfe_delayed}
+C {devices/lab_pin.sym} 1360 -340 0 1 {name=l107 lab=rfe_late}
+C {sky130_stdcells/and2_1.sym} 1000 -140 0 0 {name=xw0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 940 -160 0 0 {name=l108 lab=rfe_late}
+C {devices/lab_pin.sym} 940 -120 0 0 {name=l109 lab=vdd}
+C {devices/lab_pin.sym} 1060 -140 0 1 {name=l110 lab=w0}
+C {sky130_stdcells/nand2_1.sym} 1200 -140 0 0 {name=xl0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1140 -160 0 0 {name=l111 lab=rfe_early}
+C {devices/lab_pin.sym} 1140 -120 0 0 {name=l112 lab=vdd}
+C {devices/lab_pin.sym} 1260 -140 0 1 {name=l113 lab=l0}
+C {sky130_stdcells/and2_1.sym} 1000 0 0 0 {name=xw1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 940 -20 0 0 {name=l114 lab=rfe_late}
+C {devices/lab_pin.sym} 940 20 0 0 {name=l115 lab=en1}
+C {devices/lab_pin.sym} 1060 0 0 1 {name=l116 lab=w1}
+C {sky130_stdcells/nand2_1.sym} 1200 0 0 0 {name=xl1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1140 -20 0 0 {name=l117 lab=rfe_early}
+C {devices/lab_pin.sym} 1140 20 0 0 {name=l118 lab=en1}
+C {devices/lab_pin.sym} 1260 0 0 1 {name=l119 lab=l1}
+C {sky130_stdcells/and2_1.sym} 1000 140 0 0 {name=xw2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 940 120 0 0 {name=l120 lab=rfe_late}
+C {devices/lab_pin.sym} 940 160 0 0 {name=l121 lab=en2}
+C {devices/lab_pin.sym} 1060 140 0 1 {name=l122 lab=w2}
+C {sky130_stdcells/nand2_1.sym} 1200 140 0 0 {name=xl2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1140 120 0 0 {name=l123 lab=rfe_early}
+C {devices/lab_pin.sym} 1140 160 0 0 {name=l124 lab=en2}
+C {devices/lab_pin.sym} 1260 140 0 1 {name=l125 lab=l2}
+C {sky130_stdcells/and2_1.sym} 1000 280 0 0 {name=xw3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 940 260 0 0 {name=l126 lab=rfe_late}
+C {devices/lab_pin.sym} 940 300 0 0 {name=l127 lab=en3}
+C {devices/lab_pin.sym} 1060 280 0 1 {name=l128 lab=w3}
+C {sky130_stdcells/nand2_1.sym} 1200 280 0 0 {name=xl3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1140 260 0 0 {name=l129 lab=rfe_early}
+C {devices/lab_pin.sym} 1140 300 0 0 {name=l130 lab=en3}
+C {devices/lab_pin.sym} 1260 280 0 1 {name=l131 lab=l3}
+C {sky130_stdcells/and2_1.sym} 1000 420 0 0 {name=xw4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 940 400 0 0 {name=l132 lab=rfe_late}
+C {devices/lab_pin.sym} 940 440 0 0 {name=l133 lab=en4}
+C {devices/lab_pin.sym} 1060 420 0 1 {name=l134 lab=w4}
+C {sky130_stdcells/nand2_1.sym} 1200 420 0 0 {name=xl4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1140 400 0 0 {name=l135 lab=rfe_early}
+C {devices/lab_pin.sym} 1140 440 0 0 {name=l136 lab=en4}
+C {devices/lab_pin.sym} 1260 420 0 1 {name=l137 lab=l4}
+C {sky130_stdcells/and2_1.sym} 1000 560 0 0 {name=xw5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 940 540 0 0 {name=l138 lab=rfe_late}
+C {devices/lab_pin.sym} 940 580 0 0 {name=l139 lab=en5}
+C {devices/lab_pin.sym} 1060 560 0 1 {name=l140 lab=w5}
+C {sky130_stdcells/nand2_1.sym} 1200 560 0 0 {name=xl5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1140 540 0 0 {name=l141 lab=rfe_early}
+C {devices/lab_pin.sym} 1140 580 0 0 {name=l142 lab=en5}
+C {devices/lab_pin.sym} 1260 560 0 1 {name=l143 lab=l5}
+C {sky130_stdcells/and2_1.sym} 1000 700 0 0 {name=xw6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 940 680 0 0 {name=l144 lab=rfe_late}
+C {devices/lab_pin.sym} 940 720 0 0 {name=l145 lab=en6}
+C {devices/lab_pin.sym} 1060 700 0 1 {name=l146 lab=w6}
+C {sky130_stdcells/nand2_1.sym} 1200 700 0 0 {name=xl6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1140 680 0 0 {name=l147 lab=rfe_early}
+C {devices/lab_pin.sym} 1140 720 0 0 {name=l148 lab=en6}
+C {devices/lab_pin.sym} 1260 700 0 1 {name=l149 lab=l6}
+C {sky130_stdcells/and2_1.sym} 1000 840 0 0 {name=xw7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 940 820 0 0 {name=l150 lab=rfe_late}
+C {devices/lab_pin.sym} 940 860 0 0 {name=l151 lab=en7}
+C {devices/lab_pin.sym} 1060 840 0 1 {name=l152 lab=w7}
+C {sky130_stdcells/nand2_1.sym} 1200 840 0 0 {name=xl7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1140 820 0 0 {name=l153 lab=rfe_early}
+C {devices/lab_pin.sym} 1140 860 0 0 {name=l154 lab=en7}
+C {devices/lab_pin.sym} 1260 840 0 1 {name=l155 lab=l7}

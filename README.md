@@ -12,7 +12,7 @@ production test by a march on the timed model.
  addr[3:0] ce we -->[ input flops ]-->[ NAND-NOR row decoder ]-->[ row drivers: RWL WWL (vdd), LCL (vdda) ] x16
  clk -------------->[ control: access pulse, precharge, SAE ]        |
  din[15:0] -------->[ write drivers ] --WBL--> [ 16 x 16 bitcell array ] --RBL--> [ sense stages ]-->[ dout ]--> dout[15:0]
- trim[2:0] -------->[ trim decoder ]-->[ replica column: 39 replica cells, load, trip stage ]--SAE--^
+ trim[2:0] -------->[ trim decoder ]-->[ replica column: 38 replica cells, load, trip stage ]--SAE--^
  ret -------------->[ retention gating: no access, LCL high, bitlines parked low ]
 ```
 
@@ -76,7 +76,8 @@ The unit tests and the build alone:
 |---|---|
 | `make sim-typ` | The macro bench at typical: block runs, the trim search on the model, and one whole-macro die run that writes and reads checkerboard and inverse on transistors |
 | `make corners` | `signoff run` on the whole specification: margins, access, leakage, trim, retention round trip, with fixed-seed mismatch |
-| `make trim-search CORNER=ss` | The block runs at that corner (replica path, 256 mismatch read paths, capture lead, periphery, leakage), then the trim search on the model; prints the kept code and trim_fail (about 3 CPU-minutes) |
+| `make trim-search CORNER=ss` | The block runs at that corner (replica path, 256 mismatch read paths, capture lead, periphery, leakage), then the trim search on the model; prints the kept code and trim_fail (about 4 CPU-minutes) |
+| `make profile CODE=4` | One whole-macro run at tt with each block on its own supply (replica, column periphery, control and decoder, row drivers, vdda); prints each block's charge per read and per write cycle and its average current (about 5 CPU-minutes at a given code; without CODE it first runs the trim search) |
 | `make trim-logic` | The self-checking bench of the trim search around the timed model, in Icarus |
 | `make trim-flow` | The trim search through the stock OpenROAD flow, with slack at the slow and fast corners |
 | `make test` | Netlists and unit tests |
@@ -95,7 +96,7 @@ The unit tests and the build alone:
 | layout/ | Magic Tcl script that draws the column and the replica, and a KLayout script for their pictures |
 | rtl/ | Trim search and timed model in SystemVerilog |
 | tb/ | ngspice benches and SystemVerilog benches |
-| newel/ | Python: butterfly SNM extractor, block runs and model parameters, the macro die and retention round trip benches |
+| newel/ | Python: butterfly SNM extractor, block runs and model parameters, the macro die, retention round trip and supply profile benches |
 | flow/ | OpenROAD flow configuration and script for the trim search |
 | signoff/ | Sign-off configurations (the macro, the drawn column, the drawn replica), the locked limits and the pending list |
 | doc/ | Design review and design notes |
