@@ -275,6 +275,131 @@ The replica bitline ran on far past its trip.
    1.2 uA, vdda 0.6 uA and the decoder 0.2 uA. The replica's load, three to five times the plan's 300 to
    500 fF, and its refresh lines are the levers left. Listed in signoff/pending.
 
+Supply current
+--------------
+
+The figures below come from profile runs: make profile (newel/profile.py) runs the macro's own deck at tt,
+1.8 V, 25 C with no mismatch, on the extracted column and replica, with each block on a supply of its own
+(replica, column periphery, control and decoder, row drivers, vdda). It writes and reads six checkerboard
+words after an idle cycle, drives din with the complement of the word read in each read cycle, and
+averages the last four pairs.
+
+The profile before this revision was the hand run of the build of commit 2cf68fc (tt, code 5, four write and
+read pairs, the array periphery, the replica and the row drivers on supplies of their own). It drew 46.8 uA
+in the replica, 37.9 uA in the array periphery, 9.1 uA in the control and decoder, 2.7 uA in the row drivers
+and 1.2 uA on vdda, 95.7 uA in all.
+
+The replica bitline ran from vdd to 0.3 V in every read.
+   The group word lines closed through SAE's buffer and the control's done latch, and every write rewrote
+   all 39 replica cells through 72 fF refresh lines. The trip node now closes the group word lines through
+   the read stop (nor2b_2), and the trim decoder gates each group's refresh lines by that group's enable.
+
+The data word lines held the precharge against open cells.
+   The word line lead's long nfet let the data read word lines fall 1.10 ns after SAE, and the precharge came
+   back 0.2 ns after SAE. The lead's last stage is now an and2_4 whose second input is the stopped replica
+   word line, and the precharge (or3_4 in the control) waits for rde to fall. In the tt die on the schematic
+   replica (hand run of signoff sim on a configuration without the replica's layout) the read word lines
+   fell 0.25 to 0.26 ns after SAE, and in the first tt dies on the drawn replica 0.37 to 0.39 ns after SAE.
+
+The din flops moved the write bitlines in every read.
+   The din flops are now clocked through a kit clock gate (dlclkp_2 in the control, enabled by ce and we
+   at the pins), so din is a don't-care in reads. The din hold time at the pins grew to 0.52 ns at ss
+   (tb/din_hold.sp, schematic control and write driver, run by hand with signoff sim at ss, tt and ff).
+
+The drawn replica's first code step reached 1.36 at ff and 1.37 at sf.
+   The extracted lead and replica paths slowed the slow codes more than code 0, and the 39 to 31 cell step
+   widened. Group 7 now holds seven cells, so the table runs 38, 31, 25, 20, 16, 13, 10 and 8, and the
+   sense timing bench on the extracted replica gives steps of 1.214 (fs) to 1.327 (sf) at the five corners
+   (hand runs of signoff sim, commit of the non-overlapping refresh below).
+
+The first drawn replica with the new stop still drew 77.7 uA.
+   The tt dies (hand run of signoff sim macro at tt, both samples at code 4) drew 77.6 and 78.0 uA, and
+   every other figure held (0 errors, sense ratio 1.445 and 1.555, 16 bits wrong at code 0, none at
+   code 7). The profile run at code 4 gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Read (pC)
+        - Write (pC)
+        - Average (uA)
+      * - replica
+        - 2.114
+        - 1.090
+        - 32.03
+      * - column periphery
+        - 1.531
+        - 1.485
+        - 30.15
+      * - control and decoder
+        - 0.465
+        - 0.623
+        - 10.88
+      * - row drivers
+        - 0.119
+        - 0.165
+        - 2.84
+      * - vdda
+        - 0.002
+        - 0.119
+        - 1.21
+      * - total
+        - 4.230
+        - 3.481
+        - 77.11
+
+   Waveforms of the refresh showed each group's WWL at 1.24 V while its LCL, driven by an inverter from the
+   WWL, was still at 1.55 V. With both high, the replica cell's QB (vdd) reaches WBL (vss) through M5, X
+   and M6, and the replica drew 1.8 mA for about 0.4 ns at the start of every write. The trim decoder now
+   makes a non-overlapping pair for all groups from rfe and a delayed copy (dlygate4sd3_1): rfe_early
+   (or2) opens each enabled group's loop through a nand2 before rfe_late (and2) raises its WWL, and the loop
+   closes only after the WWL has fallen. The replica's write charge fell from 1.09 to 0.79 pC and the total
+   to 73.6 uA:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Read (pC)
+        - Write (pC)
+        - Average (uA)
+      * - replica
+        - 2.118
+        - 0.787
+        - 29.05
+      * - column periphery
+        - 1.532
+        - 1.482
+        - 30.14
+      * - control and decoder
+        - 0.465
+        - 0.569
+        - 10.34
+      * - row drivers
+        - 0.119
+        - 0.165
+        - 2.84
+      * - vdda
+        - 0.002
+        - 0.120
+        - 1.22
+      * - total
+        - 4.236
+        - 3.122
+        - 73.58
+
+The replica bitline still runs to 0.2 V in a read.
+   At code 4 at tt the replica bitline falls at about 1.8 V/ns. It crosses the trip inverter's switching
+   point (1.17 V) 1.77 ns after the clock edge, but the trip node reaches vdd/2 only 0.31 ns later, at a
+   bitline of 0.63 V, the read stop falls 0.15 ns after that and the group word lines 0.2 to 0.25 ns later
+   again, by when the bitline is at 0.2 V (waveforms of a five-cycle hand run of the profile deck). Its
+   restore then takes about 1.4 of the read's 2.1 pC. A copy of the trip inverter driving the read stop
+   alone (hand runs of the sense timing bench on the extracted replica with the copy added to both the
+   schematic and the extracted netlist) lightened the trip node by the stop's gate and widened the code
+   steps to 1.364 at ff and 1.382 at sf, so it was not kept. A faster stop must leave the trip node's load
+   as it is, for example a pull-down on the read stop from such a copy.
+
 Layout
 ------
 
