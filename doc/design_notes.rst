@@ -398,7 +398,11 @@ The replica bitline still runs to 0.2 V in a read.
    alone (hand runs of the sense timing bench on the extracted replica with the copy added to both the
    schematic and the extracted netlist) lightened the trip node by the stop's gate and widened the code
    steps to 1.364 at ff and 1.382 at sf, so it was not kept. A faster stop must leave the trip node's load
-   as it is, for example a pull-down on the read stop from such a copy.
+   as it is. A pull-down nfet on the read stop, driven by such a copy in the replica's device row, passed
+   DRC but not LVS, because the read stop's track lies next to the kit row and the new stub from the
+   device row crossed the whole channel onto other nets' stubs. A nor3b in place of the read stop's nor2b
+   would take the copy without that stub, but it is 1.38 um wider and its three-high pull-up slows the
+   group word lines' rise, so the kit row and the code steps would need redoing. Neither is built.
 
 Layout
 ------
