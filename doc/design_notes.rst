@@ -397,8 +397,10 @@ The replica bitline still runs to 0.2 V in a read.
    restore then takes about 1.4 of the read's 2.1 pC. A copy of the trip inverter driving the read stop
    alone (hand runs of the sense timing bench on the extracted replica with the copy added to both the
    schematic and the extracted netlist) lightened the trip node by the stop's gate and widened the code
-   steps to 1.364 at ff and 1.382 at sf, so it was not kept. A faster stop must leave the trip node's load
-   as it is. A pull-down nfet on the read stop, driven by such a copy in the replica's device row, passed
+   steps to 1.364 at ff and 1.382 at sf, so it was not kept. It also saved little: the profile run at code 4
+   with the copy drew 2.05 pC a read in the replica, against 2.12 pC, and 73.0 uA in all, so most of the
+   swing comes after the stop, while the group word lines fall and the cells turn off. A faster stop must
+   leave the trip node's load as it is. A pull-down nfet on the read stop, driven by such a copy in the replica's device row, passed
    DRC but not LVS, because the read stop's track lies next to the kit row and the new stub from the
    device row crossed the whole channel onto other nets' stubs. A nor3b in place of the read stop's nor2b
    would take the copy without that stub, but it is 1.38 um wider and its three-high pull-up slows the
