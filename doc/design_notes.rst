@@ -233,6 +233,15 @@ Eight dies side by side do not fit in the machine's memory.
    against 908 to 1,105 for six. The whole-macro runs are bound by the machine's memory traffic more than by
    its cores, so the slots stay at 3.2 GiB, six of them.
 
+Block runs of dies that waited for a slot ran the machine out of memory.
+   Each die now runs its own block decks, and a die waiting for a memory slot runs its later decks
+   meanwhile. In two CI runs of this revision the kernel ended a whole-macro run for lack of memory: six
+   whole-macro runs (2.79 GiB each) stood beside two or three retention decks (2.07 GiB each) of waiting
+   dies and a whole-macro run outside the project's slots. Every ngspice run of the benches now reserves
+   its memory in units of 0.1 GiB from one set of lock files (newel/memory.py): 2.9 GiB for a whole-macro
+   run, which also takes one of the six slots, and 2.2 GiB for a block run, out of the machine's memory less
+   2 GiB. The units are taken all or none, and a die keeps working through its later decks while it waits.
+
 The two samples of a corner made the same block runs.
    The block runs set their own mismatch (none, or the fixed seeds of the read paths), so a corner's two
    samples ran the same decks with the same cells, about 240 CPU-seconds each, and with the four round

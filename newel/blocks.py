@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from functools import cached_property
 from pathlib import Path
 
-from newel import ngspice
+from newel import memory, ngspice
 from newel.extraction import Column
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -116,7 +116,8 @@ def run_deck(setting, run):
     body = deck_body(ROOT / run.deck, run.models, run.changes)
     deck = setting.folder / f"{run.name}.sp"
     deck.write_text(f"* newel-sram block run {run.name}\n{run.models}\n.include \"{setting.netlist}\"\n{body}\n")
-    done = ngspice.run(deck, setting.folder / f"{run.name}.log", setting.folder)
+    with memory.Reservation(memory.BLOCK_GIB):
+        done = ngspice.run(deck, setting.folder / f"{run.name}.log", setting.folder)
     setting.cpu_seconds += done.cpu_seconds
     progress(f"{run.name}: {done.cpu_seconds:.1f} CPU seconds, {done.megabytes:.0f} MB")
     return done.text

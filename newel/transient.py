@@ -1,14 +1,12 @@
 """Whole-macro transients"""
 
-import fcntl
 import re
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy
 
-from newel import macro_raw, ngspice
+from newel import macro_raw, memory, ngspice
 
 PERIOD = 50e-9
 EDGE = 100e-12
@@ -23,11 +21,6 @@ MAX_STEP = 5e-9
 # Supplies ramp in the first 10 ns, and the first rising edge is idle
 RAMP = 10e-9
 FIRST_EDGE = 25e-9
-# A whole-macro ngspice run holds up to 2.72 GiB (a model card for each of its 4,200 devices), so dies that run
-# side by side take turns in memory slots of 3.2 GiB each, with 3 GiB left for the rest of the machine. Seven
-# slots would fit, but seven runs side by side each took 12 to 15 % more CPU time than six.
-SLOT_GB = 3.2
-SLOT_FOLDER = Path("/tmp/newel-sram-macro-slots")
 
 
 @dataclass
@@ -185,46 +178,13 @@ def deck(plan, header, netlist, column, raw, title, saves=()):
 
 # Simulation
 
-class memory_slot:
-    """Holds one of the machine's macro memory slots (an exclusive lock on a slot file) while a die simulates.
-
-    While every slot is taken, idle() is called to do other work of the bench, one step a call, until it
-    returns false.
-    """
-
-    def __init__(self, idle=lambda: False):
-        self.idle = idle
-
-    def __enter__(self):
-        with open("/proc/meminfo") as info:
-            total_gb = int(re.search(r"MemTotal:\s+(\d+) kB", info.read())[1]) / 2**20
-        slots = max(1, int((total_gb - 3) // SLOT_GB))
-        SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
-        while True:
-            for index in range(slots):
-                self.file = open(SLOT_FOLDER / f"slot{index}", "w")
-                try:
-                    fcntl.flock(self.file, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                    return self
-                except BlockingIOError:
-                    self.file.close()
-
-            # every slot is taken: work meanwhile, or look again a little later
-            if not self.idle():
-                time.sleep(5)
-
-    def __exit__(self, *_):
-        fcntl.flock(self.file, fcntl.LOCK_UN)
-        self.file.close()
-
-
 def simulate(plan, name, folder, header, netlist, column, saves=(), idle=lambda: False):
     """Run one whole-macro deck in ngspice; returns its vectors, its log text and the CPU seconds that it took."""
     raw = folder / f"{name}.raw"
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck(plan, header, netlist, column, raw, f"newel-sram macro, {name}", saves))
     raw.unlink(missing_ok=True)
-    with memory_slot(idle):
+    with memory.Reservation(memory.MACRO_GIB, slot=True, idle=idle):
         done = ngspice.run(deck_path, folder / f"{name}.log", folder)
     if not raw.exists():
         raise RuntimeError(f"ngspice wrote no {raw}; see {folder / f'{name}.log'}")

@@ -399,24 +399,53 @@ def test_a_netlist_without_a_column_fails(tmp_path):
         blocks.Setting(tmp_path, tmp_path / "header.spice", netlist, 1.8).column
 
 
-# Memory slots
+# Memory reservations
 
 def test_a_die_works_through_its_backlog_while_every_slot_is_taken(tmp_path, monkeypatch):
     import fcntl
 
-    monkeypatch.setattr(transient, "SLOT_FOLDER", tmp_path)
-    monkeypatch.setattr(transient, "SLOT_GB", 1e6)
-    other = open(tmp_path / "slot0", "w")
-    fcntl.flock(other, fcntl.LOCK_EX)
+    from newel import memory
+
+    others = [open(tmp_path / f"slot{index}", "w") for index in range(memory.MACRO_SLOTS)]
+    for other in others:
+        fcntl.flock(other, fcntl.LOCK_EX)
     steps = []
 
     def idle():
         # the other die leaves its slot after the second step
         steps.append(len(steps))
         if len(steps) == 2:
-            fcntl.flock(other, fcntl.LOCK_UN)
+            fcntl.flock(others[3], fcntl.LOCK_UN)
         return True
 
-    with transient.memory_slot(idle):
+    with memory.Reservation(2.9, slot=True, idle=idle, folder=tmp_path, machine_gib=23.5):
         assert steps == [0, 1]
-    other.close()
+    for other in others:
+        other.close()
+
+
+def test_units_are_taken_all_or_none(tmp_path, monkeypatch):
+    from newel import memory
+
+    monkeypatch.setattr(memory, "WAIT_S", 0)
+    # 4.9 GiB of machine lends 29 units: one run of 2.2 GiB (22 units) leaves too few for a second
+    first = memory.Reservation(2.2, folder=tmp_path, machine_gib=4.9)
+    with first:
+        assert len(first.held) == 22
+        tries = []
+
+        def idle():
+            tries.append(1)
+            return len(tries) < 3
+
+        second = memory.Reservation(2.2, folder=tmp_path, machine_gib=4.9, idle=idle)
+        assert not second._try() and second.held == []
+    with memory.Reservation(2.2, folder=tmp_path, machine_gib=4.9) as again:
+        assert len(again.held) == 22
+
+
+def test_a_run_larger_than_the_machine_fails(tmp_path):
+    from newel import memory
+
+    with pytest.raises(RuntimeError, match="does not fit"):
+        memory.Reservation(2.9, folder=tmp_path, machine_gib=4.0)
