@@ -291,12 +291,50 @@ The figures below come from profile runs: make profile (newel/profile.py) runs t
 1.8 V, 25 C with no mismatch, on the extracted column and replica, with each block on a supply of its own
 (replica, column periphery, control and decoder, row drivers, vdda). It writes and reads six checkerboard
 words after an idle cycle, drives din with the complement of the word read in each read cycle, and
-averages the last four pairs.
+averages the last four pairs. Each block has a supply source of its own: with a 0 V source in series
+between vdd and each block, KLU stopped with a time step too small at 15.5 to 21.6 ns on this revision's
+circuit, and the sparse solver took two to three times as long.
 
-The profile before this revision was the hand run of the build of commit 2cf68fc (tt, code 5, four write and
-read pairs, the array periphery, the replica and the row drivers on supplies of their own). It drew 46.8 uA
-in the replica, 37.9 uA in the array periphery, 9.1 uA in the control and decoder, 2.7 uA in the row drivers
-and 1.2 uA on vdda, 95.7 uA in all.
+Before this revision, a hand run of the build of commit 2cf68fc (tt, code 5, four write and read pairs, the
+array periphery, the replica and the row drivers on supplies of their own) drew 46.8 uA in the replica,
+37.9 uA in the array periphery, 9.1 uA in the control and decoder, 2.7 uA in the row drivers and 1.2 uA on
+vdda, 95.7 uA in all. The profile script, copied into a tree of commit ca702b5 (the same circuits) and run
+there at code 5 with ngspice's sparse solver and a 0 V source in series with each block, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Read (pC)
+     - Write (pC)
+     - Average (uA)
+   * - replica
+     - 2.196
+     - 2.253
+     - 44.49
+   * - column periphery
+     - 3.115
+     - 0.690
+     - 38.05
+   * - control and decoder
+     - 0.462
+     - 0.449
+     - 9.11
+   * - row drivers
+     - 0.118
+     - 0.165
+     - 2.83
+   * - vdda
+     - 0.001
+     - 0.120
+     - 1.21
+   * - total
+     - 5.892
+     - 3.677
+     - 95.69
+
+In that build the din flops took the complement of the read word at every read's edge, so the column
+periphery's read charge holds the write bitlines' moves too.
 
 The replica bitline ran from vdd to 0.3 V in every read.
    The group word lines closed through SAE's buffer and the control's done latch, and every write rewrote
