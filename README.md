@@ -18,6 +18,12 @@ production test by a march on the timed model.
 
 ## Results
 
+The table below is from the last CI run that finished, of commit 2cf68fc, before the revision that stops the replica at
+its trip node. In the CI run of commit 65253b4 (extracted column and replica, not finished within its session) the tt
+dies drew 73.9 and 74.0 uA, still over the limit of 70 (listed in signoff/pending), and every die that finished
+(tt, ff and one sf) read its pattern right at sense ratios of 1.46 to 1.80. The column and replica configurations
+signed off (SIGNOFF PASS).
+
 <!-- results: written by newel/datasheet.py from a signoff run; edit the script, not the table -->
 Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commit 2cf68fc (2026-12-26), with
 the column and the replica extracted from their layout (capacitance, coupling under 0.5 fF grounded), the other
