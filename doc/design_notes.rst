@@ -343,7 +343,7 @@ The replica bitline ran from vdd to 0.3 V in every read.
 
 The data word lines held the precharge against open cells.
    The word line lead's long nfet let the data read word lines fall 1.10 ns after SAE, and the precharge came
-   back 0.2 ns after SAE. The lead's last stage is now an and2_4 whose second input is the stopped replica
+   back 0.2 ns after SAE. The word line lead's last stage is now an and2_4 whose second input is the stopped replica
    word line, and the precharge (or3_4 in the control) waits for rde to fall. In the tt die on the schematic
    replica (hand run of signoff sim on a configuration without the replica's layout) the read word lines
    fell 0.25 to 0.26 ns after SAE, and in the first tt dies on the drawn replica 0.37 to 0.39 ns after SAE.

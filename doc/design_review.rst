@@ -242,7 +242,7 @@ specification and the extracted dies' waveforms. It raised six cases.
        the precharge returned 0.2 ns after SAE, so every bitline reading 1 had its precharge pfet feeding
        an open cell for about 0.85 ns, about 0.55 pC a read.
      - Risks supply_current
-     - The lead's last stage is an and2_4 whose second input is the stopped replica word line, so the
+     - The word line lead's last stage is an and2_4 whose second input is the stopped replica word line, so the
        data word lines fall one gate after the stop, and the precharge (or3_4) waits for rde to fall.
      - rwl_fall_after_sae_ns printed by every die, supply_current, the pattern rows at every corner
    * - DR20

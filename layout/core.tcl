@@ -434,7 +434,7 @@ set column_groups {
 # The group gates of a column stand over its group lines, with each group's enable and refresh pair
 # beside them. The read stop, the word line lead's gate and end, and the SAE buffer stand over the trip
 # and lead devices, so that lead_b and lead stay short (a fF on either moves the code steps by 5 to 7 ps
-# at ff). The fill parts the lead's stubs, which switch against each other.
+# at ff). The fill parts the word line lead's stubs, which switch against each other.
 set row_cells {
     tapvpwrvgnd_1 {VGND vss}
     and2_2 {A rder_open B vdd X g0}  and2_1 {A rder_open B en4 X g4}  and2_2 {A rder_open B en7 X g7}

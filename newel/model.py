@@ -72,10 +72,15 @@ def main(argv=None):
     except (RuntimeError, subprocess.SubprocessError) as error:
         print(f"trim search failed: {error}", file=sys.stderr)
         return 1
+    print_verdict(result)
+    return 0
+
+
+def print_verdict(result):
+    """The search's kept code, its flag and the model's access, as the command benches print figures."""
     print(f"trim_code = {result['code']}")
     print(f"trim_fail = {int(result['fail'])}")
     print(f"model_access_ns = {result['model_access_ns']:.3f}")
-    return 0
 
 
 if __name__ == "__main__":

@@ -21,9 +21,7 @@ def main():
     except (RuntimeError, subprocess.SubprocessError) as error:
         print(f"trim search failed: {error}", file=sys.stderr)
         return 1
-    print(f"trim_code = {found['code']}")
-    print(f"trim_fail = {int(found['fail'])}")
-    print(f"model_access_ns = {found['model_access_ns']:.3f}")
+    model.print_verdict(found)
     print(f"cpu_s = {setting.cpu_seconds:.0f}")
     return 0
 

@@ -103,7 +103,7 @@ xsae trip vss vss vdd vdd sae sky130_fd_sc_hd__buf_4
 xlead_gate rder_open vdd vss vss vdd vdd lead_b sky130_fd_sc_hd__nand2_1
 xlead_p lead lead_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xlead_n lead lead_b vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* The lead sets only the data word lines' rise. rder_open ends them one gate after the stop, because the
+* The word line lead sets only the data word lines' rise. rder_open ends them one gate after the stop, because the
 * lead's long nfet would hold them up for about 1 ns and the precharge waits for them to fall.
 xlead_end lead rder_open vss vss vdd vdd rde sky130_fd_sc_hd__and2_4
 
