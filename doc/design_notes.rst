@@ -453,6 +453,14 @@ The replica bitline still runs to 0.2 V in a read.
    would take the copy without that stub, but it is 1.38 um wider and its three-high pull-up slows the
    group word lines' rise, so the kit row and the code steps would need redoing. Neither is built.
 
+An ss die read at a sense ratio of 1.175, under the limit of 1.2.
+   In the unfinished CI run of commit 65253b4 the ss sample 1 die kept code 3 (sense fire 1.333 ns in the
+   model) and read its pattern with no error, but its own slowest cell developed in 1.198 ns, against 0.99 ns
+   for the slowest of the model's 256 read paths and 0.962 ns on the ss sample 2 die, so its earliest fire
+   was 1.175 times that development. This revision keeps code 3 at ss where the last CI run kept code 4. The
+   cause is not known yet: the die's mismatch draw, din moving at every read, and the data word lines now
+   ending 0.55 ns after SAE at ss are the first things to look at. It fails the sense_ratio row.
+
 Layout
 ------
 
