@@ -98,8 +98,8 @@ of 415.7 ns.
 Production trim
 ---------------
 
-The sense stage fires when the replica bitline trips, and trim[2:0] sets how many of the 38 replica cells
-pull it down: codes 0 to 7 enable 38, 31, 25, 20, 16, 13, 10 and 8 cells. Adjacent codes differ in sense
+The sense stage fires when the replica bitline trips, and trim[2:0] sets how many of the 37 replica cells
+pull it down: codes 0 to 7 enable 37, 31, 25, 20, 16, 13, 10 and 8 cells. Adjacent codes differ in sense
 delay by 1.2 to 1.35 times. You trim each die once, at test, with the trim search logic or an equivalent
 tester program:
 
@@ -130,10 +130,10 @@ Layout
 ------
 
 The column and the replica are drawn by one Magic script (layout/core.tcl) and pass the kit's DRC and an
-LVS match in their own sign-off configurations. The bitcell is 3.45 by 3.025 um. The column (12.3 by
+LVS match in their own sign-off configurations. The bitcell is 4.29 by 3.025 um. The column (12.3 by
 59.0 um) stacks its 16 cells above three rows of periphery: the write driver, the output flop, and the
 precharge, park and sense devices. Its word lines run across its whole width on metal 2, so columns abut,
-and its other ports are at its bottom edge. The replica (85.9 by 81.2 um) holds its 38 cells in two
+and its other ports are at its bottom edge. The replica (85.9 by 81.2 um) holds its 37 cells in two
 columns with a dummy row at each end, the bitline load (one 20.8 by 20.8 um MIM capacitor), the precharge,
 trip and lead devices, and a row of kit cells for the trim decoder with its group word line and
 non-overlapping refresh gates, the read stop, the SAE buffer and the word line lead's last stage, joined on fixed channel tracks.

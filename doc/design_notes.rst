@@ -26,6 +26,56 @@ A low-threshold pull-down does not move the retention leakage enough to be caugh
    the array against a 1 uA limit. The planted fault for the retention row is therefore the
    minimum-length M4 above, which fails it.
 
+The read current spread too widely at ss and fs for the sense ratio's window.
+   In the CI run of commit de32c28 two dies read every word right but at sense ratios under 1.2: ss
+   sample 1 at 1.175 and fs sample 1 at 1.135. The ss die's slowest cell (word 12, bit 0) developed in
+   1.198 ns against 0.99 ns for the slowest of the model's 256 read paths, and in 0.735 ns in a later read
+   whose write had not flipped it. M1 carries the read current, and its gate X reaches only vdd less a
+   threshold after a write of 1, so at ss and fs M1 runs at about 0.35 V of overdrive. Over the model's
+   256 paths the inverse of the development then had a sigma of 11 % (ss) and 16 % (fs) of its mean,
+   against 6 % at tt, and the die's own cells spread a little wider. The worst of 256 cells then moves
+   by 15 % or more from die to die, which is more than the window from 1.2 to 2.0 leaves once the trim
+   has kept its code, so a larger mismatch run for the model could not close it. The time to the
+   bitline's fall followed the development with a correlation of 0.99, so the sense stage added little.
+   Hand runs of the read path deck (128 paths, block decks of that run's ss and fs sample 1 dies) with
+   devices widened in turn gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Spread at ss
+        - Spread at fs
+        - Median development at ss
+      * - none
+        - 12.0 %
+        - 16.4 %
+        - 672 ps
+      * - M1 1.68 um
+        - 7.8 %
+        - 8.8 %
+        - 473 ps
+      * - M1 and M7 doubled
+        - 6.0 %
+        - 7.5 %
+        - 388 ps
+      * - M5 0.84 um
+        - 9.4 %
+        - 11.4 %
+        - 609 ps
+
+   M1 is now 1.68 um wide (was 0.84). It is the one change that needs no new row in the cell, because the
+   column's width is set by its periphery and the cell can grow sideways: the bitcell is 4.29 um wide (was
+   3.45), with its pfets moved 0.84 um to the right. Every margin grew (signoff sim cell_margins at ss, fs
+   and ff, 0 and 70 C, 12 samples, schematic): the hold SNM is at least 234.8 mV (fs, 0 C), the read SNM
+   303.4 mV (ss, 0 C) and the write margin 232.6 mV (fs, 0 C). The replica cells share the drawing, so the
+   replica discharges faster too, and the word line lead then outran the fast codes, the first code step
+   reaching 1.357 at sf. Group 7 now holds six cells, so the table runs 37, 31, 25, 20, 16, 13, 10 and 8,
+   and the sense timing bench gives steps of 1.2092 (ss) to 1.3282 (sf) at the five corners (extracted
+   column and replica, hand runs of signoff sim). The model's slowest path is now 579 ps at ss, 540 ps at
+   fs and 316 ps at tt, with spreads of 7.3 %, 8.0 % and 5.8 %.
+
+
 Sense stage and replica
 -----------------------
 
@@ -452,14 +502,6 @@ The replica bitline still runs to 0.2 V in a read.
    device row crossed the whole channel onto other nets' stubs. A nor3b in place of the read stop's nor2b
    would take the copy without that stub, but it is 1.38 um wider and its three-high pull-up slows the
    group word lines' rise, so the kit row and the code steps would need redoing. Neither is built.
-
-An ss die read at a sense ratio of 1.175, under the limit of 1.2.
-   In the unfinished CI run of commit 65253b4 the ss sample 1 die kept code 3 (sense fire 1.333 ns in the
-   model) and read its pattern with no error, but its own slowest cell developed in 1.198 ns, against 0.99 ns
-   for the slowest of the model's 256 read paths and 0.962 ns on the ss sample 2 die, so its earliest fire
-   was 1.175 times that development. This revision keeps code 3 at ss where the last CI run kept code 4. The
-   cause is not known yet: the die's mismatch draw, din moving at every read, and the data word lines now
-   ending 0.55 ns after SAE at ss are the first things to look at. It fails the sense_ratio row.
 
 Layout
 ------

@@ -8,7 +8,7 @@ snap internal
 set m4_length 0.25
 
 # Bitcell pitch, um; cells stack mirrored, sharing the rbl row at y = 0 and the wbl row at the top
-set cell_width 3.45
+set cell_width 4.29
 set cell_height 3.025
 set kit sky130_fd_sc_hd
 
@@ -55,27 +55,28 @@ proc word_line {name y} {
 proc cell_devices {} {
     global m4_length
 
-    # Draw the nfet column, bottom to top: M7 M1, then M2 M5 M6
-    rects ndiff {0.95 -0.145 1.37 0.365  0.95 0.365 1.79 1.05  0.95 1.32 1.37 2.395  0.95 2.395 1.79 3.17}
+    # Draw the nfet column, bottom to top: M7 M1, then M2 M5 M6.
+    # M1 is 1.68 wide, so its drain steps down past M7's diffusion to hold two more contacts.
+    rects ndiff {0.95 -0.145 1.37 0.365  0.95 0.365 2.63 1.05  1.64 0.265 2.63 0.365  0.95 1.32 1.37 2.395  0.95 2.395 1.79 3.17}
 
     # Draw the pfet column, M3 then M4
-    rects pdiff {2.39 0.155 2.81 1.015  2.39 1.015 3.23 2.14}
-    rect nwell 2.21 -0.025 3.41 3.05
+    rects pdiff {3.23 0.155 3.65 1.015  3.23 1.015 4.07 2.14}
+    rect nwell 3.05 -0.025 4.25 3.05
 
     # Tap the wells
     rect ptap 0.10 1.05 0.44 1.65
-    rect ntap 2.39 2.45 2.81 2.85
+    rect ntap 3.23 2.45 3.65 2.85
 
     # Draw the rwl gate (M7)
     rects poly {0.07 0.14 1.50 0.29  0.07 0.125 0.40 0.395}
 
     # Draw the X gate (M1 and the long M3)
-    rects poly {0.51 0.615 1.90 0.765  0.51 0.605 0.84 0.875  1.90 0.44 2.94 0.94}
+    rects poly {0.51 0.615 2.74 0.765  0.51 0.605 0.84 0.875  2.74 0.44 3.78 0.94}
 
     # Draw the Q gate (M2 and M4)
     set half [expr {$m4_length / 2.0}]
-    rects poly {0.82 1.605 1.90 1.755  1.90 1.50 2.23 1.77}
-    rect poly 2.10 [expr {1.68 - $half}] 3.36 [expr {1.68 + $half}]
+    rects poly {0.82 1.605 2.74 1.755  2.74 1.50 3.07 1.77}
+    rect poly 2.94 [expr {1.68 - $half}] 4.20 [expr {1.68 + $half}]
 
     # Draw the lcl gate (M5, low threshold) and the wwl gate (M6)
     rects poly {0.07 2.17 1.50 2.32  0.07 2.11 0.40 2.38}
@@ -84,43 +85,45 @@ proc cell_devices {} {
 
     # Cut the diffusion and poly contacts
     foreach y {0 0.43 0.905 1.465 1.995 2.46 3.025} { cut ndc 1.16 $y }
-    foreach y {0.30 1.08 1.995} { cut pdc 2.60 $y }
+    foreach x {1.84 2.18} { cut ndc $x 0.43 }
+    foreach x {1.50 1.84 2.18} { cut ndc $x 0.905 }
+    foreach y {0.30 1.08 1.995} { cut pdc 3.44 $y }
     cut psc 0.27 1.35
-    cut nsc 2.60 2.65
+    cut nsc 3.44 2.65
     cut pc 0.675 0.74
-    cut pc 2.065 1.635
+    cut pc 2.905 1.635
 
     # Join Q's drains to the M2/M4 gate through the gap
-    rects li {0.995 0.345 2.685 0.515  2.515 0.135 2.685 0.515  1.98 0.345 2.15 1.72  1.90 1.55 2.23 1.72}
+    rects li {0.995 0.345 3.525 0.515  3.355 0.135 3.525 0.515  2.82 0.345 2.99 1.72  2.74 1.55 3.07 1.72}
 
     # Join QB
-    rect li 0.995 1.91 2.765 2.08
+    rect li 0.995 1.91 3.605 2.08
 
     # Take X from M5 and M6 down the left side to the M1/M3 gate
     rects li {0.59 2.375 1.325 2.545  0.59 0.575 0.76 2.545}
 
     # Pad the sources, taps and shared bitline rows
-    rects li {1.075 0.74 1.245 1.07  1.075 1.30 1.245 1.63  2.515 0.915 2.685 1.245}
-    rects li {0.185 1.185 0.355 1.515  2.515 2.485 2.685 2.815  0.995 -0.085 1.695 0.085}
+    rects li {1.075 0.74 1.245 1.07  1.075 0.82 2.345 0.99  1.075 1.30 1.245 1.63  3.355 0.915 3.525 1.245}
+    rects li {0.185 1.185 0.355 1.515  3.355 2.485 3.525 2.815  0.995 -0.085 1.695 0.085}
     rect li 0.995 2.94 1.325 3.11
     foreach y {0.26 2.245 2.77} { word_line_contact $y }
 
     # Run vss, rbl and the cell supply on metal 1
-    rects m1 {1.045 -0.145 1.275 3.17  1.415 -0.145 1.645 3.17  2.485 -0.145 2.715 3.17}
+    rects m1 {1.045 -0.145 1.275 3.17  1.415 -0.145 1.645 3.17  3.325 -0.145 3.555 3.17}
     cut mcon 1.16 0.905
     cut mcon 1.53 0
-    cut mcon 2.60 2.65
+    cut mcon 3.44 2.65
     cut mcon 0.27 1.35
     rect m1 0.125 1.235 1.275 1.465
 }
 
-# Data cell: ports wbl rbl wwl rwl lcl vdda vss, pitch 3.45 x 3.025 um
+# Data cell: ports wbl rbl wwl rwl lcl vdda vss, pitch 4.29 x 3.025 um
 proc draw_bitcell {} {
     cell_devices
 
     # Tie M2's source and the supply
     cut mcon 1.16 1.465
-    cut mcon 2.60 1.08
+    cut mcon 3.44 1.08
 
     # Add the write bitline
     rect li 0.995 2.94 2.065 3.11
@@ -133,7 +136,7 @@ proc draw_bitcell {} {
     pin wbl m1 1.785 1.2 2.015 1.5
     pin rbl m1 1.415 1.2 1.645 1.5
     pin vss m1 1.045 1.6 1.275 1.9
-    pin vdda m1 2.485 1.2 2.715 1.5
+    pin vdda m1 3.325 1.2 3.555 1.5
 }
 
 # Replica cell: ports rbl rwl wwl lcl vdd vss, with QB and M2 on vdd and M6's drain on vss
@@ -141,8 +144,8 @@ proc draw_replica_cell {} {
     cell_devices
 
     # Tie QB and M2 to vdd
-    rects li {1.075 1.30 1.245 2.08  2.515 0.915 2.685 2.08}
-    cut mcon 2.60 1.08
+    rects li {1.075 1.30 1.245 2.08  3.355 0.915 3.525 2.08}
+    cut mcon 3.44 1.08
 
     # Tie the write bitline contact to vss
     cut mcon 1.16 3.025
@@ -152,7 +155,7 @@ proc draw_replica_cell {} {
     word_line wwl 2.77
     pin rbl m1 1.415 1.2 1.645 1.5
     pin vss m1 1.045 1.6 1.275 1.9
-    pin vdd m1 2.485 1.2 2.715 1.5
+    pin vdd m1 3.325 1.2 3.555 1.5
 }
 
 # Dummy cell: ports rbl vdd vss. Every terminal but M7's drain is on vss, so it loads rbl as an unselected
@@ -161,7 +164,7 @@ proc draw_dummy_cell {} {
     cell_devices
 
     # Tie Q, QB, X and the inverter supply to vss
-    rects li {1.075 0.345 1.245 2.08  2.515 0.915 2.685 2.08  0.185 1.27 0.76 1.44}
+    rects li {1.075 0.345 1.245 2.08  3.355 0.915 3.525 2.08  0.185 1.27 0.76 1.44}
     cut mcon 1.16 1.465
     cut mcon 1.16 3.025
 
@@ -170,7 +173,7 @@ proc draw_dummy_cell {} {
 
     pin rbl m1 1.415 1.2 1.645 1.5
     pin vss m1 1.045 1.6 1.275 1.9
-    pin vdd m1 2.485 1.2 2.715 1.5
+    pin vdd m1 3.325 1.2 3.555 1.5
 }
 
 # Draw one transistor with a vertical gate; returns the x of its source and drain contacts and their rows
@@ -391,7 +394,7 @@ proc draw_column {} {
     # Label the supplies
     pin vss m1 3.0 -0.24 3.4 0.24
     pin vdd m1 3.0 2.48 3.4 2.96
-    pin vdda m1 2.485 [expr {$top - 1.0}] 2.715 [expr {$top - 0.5}]
+    pin vdda m1 3.325 [expr {$top - 1.0}] 3.555 [expr {$top - 0.5}]
 }
 
 # Start a cell afresh, so that an old copy under build/layout is not read back
@@ -426,7 +429,7 @@ set group_of_output {0 1 2 3 4 5 6 7}
 
 # Replica cells in two columns, listed from the bottom; each column has a dummy row at each end
 set column_groups {
-    {0 0 0 0 0 0 0 0 4 4 4 4 7 7 7 7 7 7 7}
+    {0 0 0 0 0 0 0 0 4 4 4 4 7 7 7 7 7 7}
     {1 1 2 2 2 3 3 3 5 5 5 5 5 6 6 6 6 6 6}
 }
 
@@ -505,7 +508,9 @@ proc replica_column {x groups} {
         set line_x [expr {$line_x + 1.3}]
     }
     set cell_x [expr {$line_x - 0.7}]
-    set line_x [expr {$cell_x + $cell_width + 0.6}]
+
+    # Start the refresh lines over the cells' pfets, which hold no metal 3, so that their stubs stay where the channel expects them
+    set line_x [expr {$cell_x + $cell_width - 0.24}]
     foreach group [lsort -unique -integer $groups] {
         dict set lines w$group $line_x
         dict set lines l$group [expr {$line_x + 0.7}]
@@ -544,8 +549,9 @@ proc replica_column {x groups} {
         stub $line $line_x [expr {$top + 0.5}]
     }
 
-    # Take the bitline and supplies up; vss steps left over the word line contacts and rbl's pad stands higher
-    foreach {net offset step rise} {rbl 1.53 0 0.9 vss 1.16 -0.56 0.5 vdd 2.60 0 0.5} {
+    # Take the bitline and supplies up; vss steps left over the word line contacts, vdd steps left to its
+    # stub and rbl's pad stands higher
+    foreach {net offset step rise} {rbl 1.53 0 0.9 vss 1.16 -0.56 0.5 vdd 3.44 -0.84 0.5} {
         set line_x [expr {$cell_x + $offset}]
         set y [expr {$top + $rise}]
         rect m1 [expr {$line_x - 0.115}] [expr {$top - 0.2}] [expr {$line_x + 0.115}] [expr {$y + 0.13}]

@@ -23,12 +23,12 @@ xstop trip rder vss vss vdd vdd rder_open sky130_fd_sc_hd__nor2b_2
 xtrim trim0 trim1 trim2 rder_open g0 g1 g2 g3 g4 g5 g6 g7 vdd vss wre
 + w0 w1 w2 w3 w4 w5 w6 w7 l0 l1 l2 l3 l4 l5 l6 l7 trim_decoder
 
-* replica cells, 8 2 3 3 4 5 6 7 per group
-* Codes 0 to 7 enable 38, 31, 25, 20, 16, 13, 10 and 8 cells. No two adjacent raw steps multiply to more
+* replica cells, 8 2 3 3 4 5 6 6 per group
+* Codes 0 to 7 enable 37, 31, 25, 20, 16, 13, 10 and 8 cells. No two adjacent raw steps multiply to more
 * than 1.63, because the trim keeps the code above the first one that passes, and the sense ratio can reach
-* the product of the two steps around the first pass. The top raw step is 38 to 31 (1.23), because the
-* drawn lead and replica paths slow the slow codes more than code 0 and widen the first step (39 to 31
-* gave 1.36 at ff and 1.37 at sf in the sense timing bench on the extracted replica).
+* the product of the two steps around the first pass. The top raw step is 37 to 31 (1.19), because the
+* word line lead outruns the fast codes' discharge and widens the first step most at sf (38 to 31 gave 1.357
+* at sf in the sense timing bench on the extracted replica once M1 was 1.68 um wide).
 xcell0 rbl g0 w0 l0 vdd vss replica_cell
 xcell1 rbl g0 w0 l0 vdd vss replica_cell
 xcell2 rbl g0 w0 l0 vdd vss replica_cell
@@ -66,7 +66,6 @@ xcell33 rbl g7 w7 l7 vdd vss replica_cell
 xcell34 rbl g7 w7 l7 vdd vss replica_cell
 xcell35 rbl g7 w7 l7 vdd vss replica_cell
 xcell36 rbl g7 w7 l7 vdd vss replica_cell
-xcell37 rbl g7 w7 l7 vdd vss replica_cell
 
 * dummy rows, one at each end of both columns
 xdummy0 rbl vdd vss dummy_cell

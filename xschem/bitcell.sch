@@ -18,12 +18,12 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=x}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=q}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdda}
 T {M3 pull-up, long and narrow so inverter 1 trips well below the level that a write of 1 leaves on X} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l5 lab=q}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=x}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
-T {M1 pull-down, twice M7 so a read cannot lift Q to the trip of inverter 2} 60 190 0 0 0.2 0.2 {}
+T {M1 pull-down, four times M7, because X only reaches vdd less a threshold and M1 then sets the read current and its spread} 60 190 0 0 0.2 0.2 {}
 T {inverter 2 (Q to QB)} 480 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M4 W=0.84 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l9 lab=vdda}

@@ -12,7 +12,7 @@ production test by a march on the timed model.
  addr[3:0] ce we -->[ input flops ]-->[ NAND-NOR row decoder ]-->[ row drivers: RWL WWL (vdd), LCL (vdda) ] x16
  clk -------------->[ control: access pulse, precharge, SAE ]        |
  din[15:0] -------->[ write drivers ] --WBL--> [ 16 x 16 bitcell array ] --RBL--> [ sense stages ]-->[ dout ]--> dout[15:0]
- trim[2:0] -------->[ trim decoder ]-->[ replica column: 38 replica cells, load, trip stage ]--SAE--^
+ trim[2:0] -------->[ trim decoder ]-->[ replica column: 37 replica cells, load, trip stage ]--SAE--^
  ret -------------->[ retention gating: no access, LCL high, bitlines parked low ]
 ```
 
