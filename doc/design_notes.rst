@@ -73,7 +73,12 @@ The read current spread too widely at ss and fs for the sense ratio's window.
    reaching 1.357 at sf. Group 7 now holds six cells, so the table runs 37, 31, 25, 20, 16, 13, 10 and 8,
    and the sense timing bench gives steps of 1.2092 (ss) to 1.3282 (sf) at the five corners (extracted
    column and replica, hand runs of signoff sim). The model's slowest path is now 579 ps at ss, 540 ps at
-   fs and 316 ps at tt, with spreads of 7.3 %, 8.0 % and 5.8 %.
+   fs and 316 ps at tt, with spreads of 7.3 %, 8.0 % and 5.8 %. Hand runs of the macro bench at ss, fs
+   and tt (both samples each, extracted column and replica) read every word right at sense ratios of 1.329
+   to 1.429 (ss), 1.382 to 1.522 (fs) and 1.438 to 1.451 (tt). The dies' slowest cells developed in 0.574
+   to 0.619 ns at ss and 0.542 to 0.595 ns at fs, within 7 % and 10 % of the model's. Read access at ss
+   is 4.605 ns (was 5.174), code 0 read 11 to 16 bits wrong and code 7 none, and the model's error was at
+   most 8.3 %. The faster replica raised the supply current at tt from 73.9 to 75.6 uA.
 
 
 Sense stage and replica

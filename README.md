@@ -18,11 +18,13 @@ production test by a march on the timed model.
 
 ## Results
 
-The table below is from the last CI run that finished, of commit 2cf68fc, before the revision that stops the replica at
-its trip node. In the CI run of commit 65253b4 (extracted column and replica, not finished within its session) the tt
-dies drew 73.9 and 74.0 uA, still over the limit of 70 (listed in signoff/pending), and every die that finished
-(tt, ff and one sf) read its pattern right at sense ratios of 1.46 to 1.80. The column and replica configurations
-signed off (SIGNOFF PASS).
+The table below is from the last CI run that finished with a verdict of OPEN, of commit 2cf68fc. The CI run of
+commit de32c28 (replica stopped at its trip node, extracted column and replica) failed: two dies read at sense
+ratios of 1.175 (ss) and 1.135 (fs), under the limit of 1.2, and the tt dies drew 73.9 and 74.0 uA, over the
+limit of 70 (listed in signoff/pending). The bitcell's M1 is now 1.68 um wide, which tightens the read current's
+spread at ss and fs. Hand runs of the macro bench on this design (extracted column and replica) read every word
+right at sense ratios of 1.329 to 1.522 at ss, fs and tt, with read access of 4.605 ns at ss, and drew 75.6 uA
+at tt. See doc/design_notes.rst.
 
 <!-- results: written by newel/datasheet.py from a signoff run; edit the script, not the table -->
 Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commit 2cf68fc (2026-12-26), with
