@@ -78,7 +78,10 @@ The read current spread too widely at ss and fs for the sense ratio's window.
    to 1.429 (ss), 1.382 to 1.522 (fs) and 1.438 to 1.451 (tt). The dies' slowest cells developed in 0.574
    to 0.619 ns at ss and 0.542 to 0.595 ns at fs, within 7 % and 10 % of the model's. Read access at ss
    is 4.605 ns (was 5.174), code 0 read 11 to 16 bits wrong and code 7 none, and the model's error was at
-   most 8.3 %. The faster replica raised the supply current at tt from 73.9 to 75.6 uA.
+   most 8.3 %. The faster replica raised the supply current at tt from 73.9 to 75.6 uA. The CI run of
+   commit 52c36fd then met every row but the supply current at every corner: sense ratios of 1.329 (ss)
+   to 1.814 (sf), read access 4.605 ns at ss, code steps of 1.2091 to 1.3282, retention leakage 0.0086 uA
+   (0.0100 uA with mismatch) and every round trip read back right.
 
 
 Sense stage and replica

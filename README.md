@@ -18,46 +18,40 @@ production test by a march on the timed model.
 
 ## Results
 
-The table below is from the last CI run that finished with a verdict of OPEN, of commit 2cf68fc. The CI run of
-commit de32c28 (replica stopped at its trip node, extracted column and replica) failed: two dies read at sense
-ratios of 1.175 (ss) and 1.135 (fs), under the limit of 1.2, and the tt dies drew 73.9 and 74.0 uA, over the
-limit of 70 (listed in signoff/pending). The bitcell's M1 is now 1.68 um wide, which tightens the read current's
-spread at ss and fs. Hand runs of the macro bench on this design (extracted column and replica) read every word
-right at sense ratios of 1.329 to 1.522 at ss, fs and tt, with read access of 4.605 ns at ss, and drew 75.6 uA
-at tt. See doc/design_notes.rst.
+The table below is from the CI run of commit 52c36fd. Its verdict is OPEN because the supply current at tt is 75.6 uA,
+over the limit of 70, which stands in signoff/pending with its three recorded attempts. The run took 92.6 minutes
+on 8 cores, over the CI budget of 60 (macro_cpu in signoff/pending). The commits after 52c36fd change only this
+README, the datasheet's figures and signoff/pending. See doc/design_notes.rst for how each figure was reached.
 
 <!-- results: written by newel/datasheet.py from a signoff run; edit the script, not the table -->
-Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commit 2cf68fc (2026-12-26), with
-the column and the replica extracted from their layout (capacitance, coupling under 0.5 fF grounded), the other
-cells from their schematics and the trim from the model. The run's verdict: OPEN, because the supply current
-is over its limit on the extracted netlists (listed in signoff/pending).
+Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commit 52c36fd (2026-12-27), with the column and the replica extracted from their layout (capacitance, coupling under 0.5 fF grounded), the other cells from their schematics and the trim from the model. The run's verdict: OPEN.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
-| Hold SNM at 1.14 V, every corner, 0 and 70 C, minimum over mismatch (transistors) | at least 120 | 199.1 | mV | fs temp=0 vdd=1.62 vret=1.14 sample 6 | met on the schematic | transistors (schematic) |
-| Read SNM at 1.62 V, worst corner, minimum over mismatch (transistors) | at least 110 | 234.5 | mV | ss temp=0 vdd=1.62 vret=1.14 sample 10 | met on the schematic | transistors (schematic) |
-| Write margin at 1.62 V, worst corner, minimum over mismatch (transistors) | at least 150 | 196.2 | mV | fs temp=0 vdd=1.62 vret=1.14 sample 4 | met on the schematic | transistors (schematic) |
-| Read access, clock to data, after trim, ss, 1.62 V, 0 C (extracted column) | at most 6 | 5.436 | ns | ss sample 1 | met on the schematic | transistors (extracted column and replica), model for trim |
-| After trim, sense fire over the slowest cell's bitline development (extracted column) | at least 1.2, at most 2 | 1.32 |  | ff sample 1 | met on the schematic | transistors (extracted column and replica), model for trim |
-| Smallest ratio of sense delay between adjacent trim codes | at least 1.2 | 1.2185 |  | fs | met on the schematic | transistors (extracted replica) |
-| Largest ratio of sense delay between adjacent trim codes | at most 1.35 | 1.3113 |  | sf | met on the schematic | transistors (extracted replica) |
-| Bits read wrong at trim code 0 | at least 1 | 9 |  | ss sample 2 | met on the schematic | transistors (extracted column and replica), model for trim |
-| Bits read wrong at trim code 7 | at most 0 | 0 |  | tt sample 1 | met on the schematic | transistors (extracted column and replica), model for trim |
-| Array leakage in retention at ff, 1.26 V, 70 C (transistors) | at most 1 | 0.0047969 | uA | ff | met on the schematic | transistors (extracted column) |
-| Supply current at typical, 1.8 V, 25 C, alternating read and write at 20 MHz (transistors) | at most 70 | 95.74 | uA | tt sample 2 | missed on the schematic | transistors (extracted column and replica), model for trim |
-| Checkerboard and inverse written and read, whole macro at typical | at most 0 | 0 |  | tt sample 1 | met on the schematic | transistors (extracted column and replica), model for trim |
-| Checkerboard and inverse written and read, whole macro at every corner | at most 0 | 0 |  | tt sample 1 | met on the schematic | transistors (extracted column and replica), model for trim |
-| Model read access against the extracted column | at most 15 | 7.349 | % | sf sample 1 | met on the schematic | transistors (extracted column and replica), model for trim |
+| Hold SNM at 1.14 V, every corner, 0 and 70 C, minimum over mismatch (transistors) | at least 120 | 234.8 | mV | fs temp=0 vdd=1.62 vret=1.14 sample 6 | met | transistors (schematic) |
+| Read SNM at 1.62 V, worst corner, minimum over mismatch (transistors) | at least 110 | 303.4 | mV | ss temp=0 vdd=1.62 vret=1.14 sample 1 | met | transistors (schematic) |
+| Write margin at 1.62 V, worst corner, minimum over mismatch (transistors) | at least 150 | 232.6 | mV | fs temp=0 vdd=1.62 vret=1.14 sample 2 | met | transistors (schematic) |
+| Read access, clock to data, after trim, ss, 1.62 V, 0 C (extracted column) | at most 6 | 4.605 | ns | ss sample 1 | met | transistors (extracted column and replica), model for trim |
+| After trim, sense fire over the slowest cell's bitline development (extracted column) | at least 1.2, at most 2 | 1.329 |  | ss sample 1 | met | transistors (extracted column and replica), model for trim |
+| Smallest ratio of sense delay between adjacent trim codes | at least 1.2 | 1.2091 |  | ss | met | transistors (extracted replica) |
+| Largest ratio of sense delay between adjacent trim codes | at most 1.35 | 1.3282 |  | sf | met | transistors (extracted replica) |
+| Bits read wrong at trim code 0 | at least 1 | 11 |  | ss sample 1 | met | transistors (extracted column and replica), model for trim |
+| Bits read wrong at trim code 7 | at most 0 | 0 |  | tt sample 1 | met | transistors (extracted column and replica), model for trim |
+| Array leakage in retention at ff, 1.26 V, 70 C (transistors) | at most 1 | 0.0086388 | uA | ff | met | transistors (extracted column) |
+| Supply current at typical, 1.8 V, 25 C, alternating read and write at 20 MHz (transistors) | at most 70 | 75.64 | uA | tt sample 1 | missed | transistors (extracted column and replica), model for trim |
+| Checkerboard and inverse written and read, whole macro at typical | at most 0 | 0 |  | tt sample 1 | met | transistors (extracted column and replica), model for trim |
+| Checkerboard and inverse written and read, whole macro at every corner | at most 0 | 0 |  | tt sample 1 | met | transistors (extracted column and replica), model for trim |
+| Model read access against the extracted column | at most 15 | 8.329 | % | ss sample 1 | met | transistors (extracted column and replica), model for trim |
 | Self-checking bench of the trim search around the model | at most 0 | 0 |  | tt | met | model |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | met | model |
 | Worst setup slack at the slow and fast Liberty corners, 5 % derate | at least 0 | 35.462 | ns | tt | met | routed netlist |
 | Worst hold slack at the slow and fast Liberty corners, 5 % derate | at least 0 | 0.1004 | ns | tt | met | routed netlist |
 | Violations after detailed routing | at most 0 | 0 |  | tt | met | routed netlist |
-| Hold SNM at 1.0 V, typical | at least 60 | 375.2 | mV | tt vret=1.0 | met on the schematic (stretch) | transistors (schematic) |
-| Clean pattern at 1.5 V, typical | at most 0 | 0 |  | tt vdd=1.5 | met on the schematic (stretch) | transistors (extracted column and replica), model for trim |
-| Array leakage in retention at ff, 1.26 V, 70 C, every cell with its own mismatch draw (transistors) | at most 1 | 0.0062938 | uA | ff sample 2 | met on the schematic | transistors (extracted column) |
-| Retained pattern read back after a retention round trip, before any write (transistors) | at most 0 | 0 |  | ss sample 1 | met on the schematic | transistors (extracted column and replica), model for trim |
-| Sense fire at the kept code over the slowest read path's development, replica and cells at their DC levels (transistors) | at least 1.2, at most 2 | 1.451 |  | ff sample 1 | met on the schematic | transistors (extracted column and replica), model for trim |
+| Hold SNM at 1.0 V, typical | at least 60 | 352.9 | mV | tt vret=1.0 | met (stretch) | transistors (schematic) |
+| Clean pattern at 1.5 V, typical | at most 0 | 0 |  | tt vdd=1.5 | met (stretch) | transistors (extracted column and replica), model for trim |
+| Array leakage in retention at ff, 1.26 V, 70 C, every cell with its own mismatch draw (transistors) | at most 1 | 0.0099525 | uA | ff sample 2 | met | transistors (extracted column) |
+| Retained pattern read back after a retention round trip, before any write (transistors) | at most 0 | 0 |  | ss sample 1 | met | transistors (extracted column and replica), model for trim |
+| Sense fire at the kept code over the slowest read path's development, replica and cells at their DC levels (transistors) | at least 1.2, at most 2 | 1.271 |  | ss sample 1 | met | transistors (extracted column and replica), model for trim |
 <!-- end of results -->
 
 ## Tools
