@@ -28,17 +28,20 @@ A low-threshold pull-down does not move the retention leakage enough to be caugh
 
 The read current spread too widely at ss and fs for the sense ratio's window.
    In the CI run of commit de32c28 two dies read every word right but at sense ratios under 1.2: ss
-   sample 1 at 1.175 and fs sample 1 at 1.135. The ss die's slowest cell (word 12, bit 0) developed in
+   sample 1 at 1.175 and fs sample 1 at 1.135. In the run folder of the unfinished CI run of commit
+   65253b4, whose circuits and seeds are the same, the ss die's slowest cell (word 12, bit 0) developed in
    1.198 ns against 0.99 ns for the slowest of the model's 256 read paths, and in 0.735 ns in a later read
    whose write had not flipped it. M1 carries the read current, and its gate X reaches only vdd less a
    threshold after a write of 1, so at ss and fs M1 runs at about 0.35 V of overdrive. Over the model's
    256 paths the inverse of the development then had a sigma of 11 % (ss) and 16 % (fs) of its mean,
-   against 6 % at tt, and the die's own cells spread a little wider. The worst of 256 cells then moves
-   by 15 % or more from die to die, which is more than the window from 1.2 to 2.0 leaves once the trim
-   has kept its code, so a larger mismatch run for the model could not close it. The time to the
-   bitline's fall followed the development with a correlation of 0.99, so the sense stage added little.
-   Hand runs of the read path deck (128 paths, block decks of that run's ss and fs sample 1 dies) with
-   devices widened in turn gave:
+   against 6 % at tt, and the ss die's own cells spread a little wider (13 %). A normal fit to the
+   inverse developments at fs puts the worst of 256 cells anywhere from 1.6 to 2.2 times the median from
+   one die to the next, more than the window from 1.2 to 2.0 leaves once the trim has kept its code. A
+   larger mismatch run for the model would therefore move the misses to the ratio's upper limit rather
+   than remove them. In one batch of 64 paths at ss and fs the bitline's fall to 0.8 V followed the
+   development with a correlation of 0.99, so the sense stage added little.
+   Hand runs of the read path deck (128 paths, block decks of the ss and fs sample 1 dies of that folder) with
+   devices widened in turn gave the spreads below (sigma of the inverse development over its mean):
 
    .. list-table::
       :header-rows: 1
