@@ -33,9 +33,9 @@ The read current spread too widely at ss and fs for the sense ratio's window.
    1.198 ns against 0.99 ns for the slowest of the model's 256 read paths, and in 0.735 ns in a later read
    whose write had not flipped it. M1 carries the read current, and its gate X reaches only vdd less a
    threshold after a write of 1, so at ss and fs M1 runs at about 0.35 V of overdrive. Over the model's
-   256 paths the inverse of the development then had a sigma of 11 % (ss) and 16 % (fs) of its mean,
+   256 paths the inverse of the development then had a sigma of 11 % (ss) and 15 % (fs) of its mean,
    against 6 % at tt, and the ss die's own cells spread a little wider (13 %). A normal fit to the
-   inverse developments at fs puts the worst of 256 cells anywhere from 1.6 to 2.2 times the median from
+   inverse developments at fs puts the worst of 256 cells anywhere from 1.5 to 2.0 times the median from
    one die to the next, more than the window from 1.2 to 2.0 leaves once the trim has kept its code. A
    larger mismatch run for the model would therefore move the misses to the ratio's upper limit rather
    than remove them. In one batch of 64 paths at ss and fs the bitline's fall to 0.8 V followed the
