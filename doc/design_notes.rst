@@ -40,8 +40,8 @@ The read current spread too widely at ss and fs for the sense ratio's window.
    larger mismatch run for the model would therefore move the misses to the ratio's upper limit rather
    than remove them. In one batch of 64 paths at ss and fs the bitline's fall to 0.8 V followed the
    development with a correlation of 0.99, so the sense stage added little.
-   Hand runs of the read path deck (128 paths, block decks of the ss and fs sample 1 dies of that folder) with
-   devices widened in turn gave the spreads below (sigma of the inverse development over its mean):
+   Hand runs of the read path deck (128 paths, block decks of the ss and fs sample 1 dies of that folder,
+   schematic cells with the extracted column's wire loads) with devices widened in turn gave the spreads below (sigma of the inverse development over its mean):
 
    .. list-table::
       :header-rows: 1
@@ -75,7 +75,8 @@ The read current spread too widely at ss and fs for the sense ratio's window.
    replica discharges faster too, and the word line lead then outran the fast codes, the first code step
    reaching 1.357 at sf. Group 7 now holds six cells, so the table runs 37, 31, 25, 20, 16, 13, 10 and 8,
    and the sense timing bench gives steps of 1.2092 (ss) to 1.3282 (sf) at the five corners (extracted
-   column and replica, hand runs of signoff sim). The model's slowest path is now 579 ps at ss, 540 ps at
+   column and replica, hand runs of signoff sim). In the hand runs of the macro bench below, the model's
+   slowest path (its block runs, schematic cells with the extracted wire loads) was 579 ps at ss, 540 ps at
    fs and 316 ps at tt, with spreads of 7.3 %, 8.0 % and 5.8 %. Hand runs of the macro bench at ss, fs
    and tt (both samples each, extracted column and replica) read every word right at sense ratios of 1.329
    to 1.429 (ss), 1.382 to 1.522 (fs) and 1.438 to 1.451 (tt). The dies' slowest cells developed in 0.574
