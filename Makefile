@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists layout extract test sim-typ corners profile trim-search trim-logic trim-flow datasheet column-lvs model-check clean
+.PHONY: all netlists layout extract test sim-typ corners profile trim-search trim-carry trim-logic trim-flow datasheet column-lvs model-check clean
 
 CORNER ?= tt
 CONFIG := signoff/newel_sram.toml
@@ -36,6 +36,20 @@ profile: netlists layout extract
 trim-search: netlists layout extract
 	signoff sim $(CONFIG) trim_search --corner $(CORNER)
 
+# Trim each process corner on its model at 1.62 V and 25 C, carry the code to 1.98 V, 0 C and 70 C with block
+# runs there, and record every condition, failures too, in doc/trim_carry.rst
+trim-carry: netlists layout extract
+	@rm -rf build/trim_carry && mkdir -p build/trim_carry
+	@git describe --always --dirty > build/trim_carry/commit.txt
+	@pids=""; for corner in tt ss ff sf fs; do \
+	    echo "trim-carry: corner $$corner (log in build/trim_carry/$$corner.log)"; \
+	    signoff sim $(CONFIG) trim_carry --corner $$corner --out build/trim_carry/$$corner > build/trim_carry/$$corner.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	python3 -m newel.trim_carry --record build/trim_carry --out doc/trim_carry.rst || status=1; \
+	exit $$status
+
 # Self-checking bench of the trim search around the model
 trim-logic:
 	@mkdir -p build/trim
@@ -54,7 +68,7 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-# README results and datasheet plots from the last whole sign-off run, made first if there is none
+# The datasheet's characteristics and curves and the README's results from the last whole sign-off run, made first if there is none
 datasheet: netlists layout extract
 	@test -f build/signoff/newel_sram/report.json || $(MAKE) corners
 	python3 -m newel.datasheet --run build/signoff/newel_sram
@@ -85,9 +99,11 @@ column-lvs: netlists layout
 	@verdict="$$(tail -n 1 build/layout/column-signoff.log)"; echo "column-lvs: $$verdict"; \
 	case "$$verdict" in "SIGNOFF PASS"*) ;; *) exit 1 ;; esac
 
-# Not built yet; listed in signoff/pending
-model-check:
-	@echo "$@: not built yet (see model_check in signoff/pending)"; exit 1
+# The model's read access against the extracted column's, each die's from its own block runs and die run, from the
+# last whole sign-off run (made first if there is none); fails unless that run met the model agreement row
+model-check: netlists layout extract
+	@test -f build/signoff/newel_sram/report.json || $(MAKE) corners
+	python3 -m newel.model_check --run build/signoff/newel_sram
 
 clean:
 	rm -rf build

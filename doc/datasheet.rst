@@ -8,6 +8,24 @@ vdd. Reads are sensed by skewed inverters and captured when a replica bitline sh
 has had time to develop. You set the replica's cell count once per die with the static trim pins, using
 the production test procedure below.
 
+Block diagram
+-------------
+
+::
+
+   addr[3:0] ce we ->[ input flops ]->[ NAND-NOR row decoder ]->[ row drivers: RWL, WWL on vdd; LCL on vdda ] x16
+   clk ------------->[ control: access pulse, precharge, SAE, gated data clock ]          |
+   din[15:0] ------->[ din flops ]->[ write drivers ]--WBL-->[ 16 x 16 bitcell array ]--RBL-->[ sense stages ]
+   trim[2:0] ------->[ replica column: trim decoder, 37 replica cells, load, trip ]--SAE--->[ output flops ]--> dout[15:0]
+   ret ------------->[ retention gating: no access, LCL high, bitlines parked at 0 V ]
+
+The row decoder drives one word's read word line (RWL) in a read and its write word line (WWL) with its
+loop-cut line (LCL) in a write. In a read the selected cells pull their precharged read bitlines (RBL)
+down, and the skewed inverter of each column flips when its bitline falls past its trip. The replica
+column starts with the data word lines and pulls its own bitline down through the cells that the trim
+code enables. Its trip fires SAE, which captures the sense outputs in the output flops and closes the
+word lines, and the precharge returns after them.
+
 Ports
 -----
 
@@ -70,6 +88,28 @@ An access starts on the rising edge of clk when ce is high. A write (we high) la
 phase, so the clock must be high for at least 25 ns at 20 MHz. A read drives dout one access time after
 the edge, and dout holds until the next read. Every figure of the specification is given at 20 MHz.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Condition and source
+   * - Clock period
+     - 50 ns
+     - 20 MHz, the rate at which every row is judged
+   * - Clock high time
+     - at least 25 ns
+     - a write lasts the high phase
+   * - Read access, clk to dout
+     - at most 6 ns
+     - ss, 1.62 V, 0 C, after trim. The figure of each die is in the table of electrical characteristics
+   * - din hold after the rising edge of a write
+     - 0.6 ns
+     - din hold bench at ss, tt and ff (schematic), see below
+   * - addr, ce, we and din setup before the rising edge
+     - the kit flop's setup time
+     - sky130_fd_sc_hd__dfxtp_1 and the clock gate's latch; not characterised on this macro
+
 The din flops are clocked only in write cycles, through a kit clock gate that latches ce and we while clk
 is low, so din is a don't-care in reads and idle cycles and the write bitlines stay still there. Because
 the gate delays the flops' clock, din must stay stable for 0.6 ns after the rising edge of a write. The
@@ -103,7 +143,7 @@ pull it down: codes 0 to 7 enable 37, 31, 25, 20, 16, 13, 10 and 8 cells. Adjace
 delay by 1.2 to 1.35 times. You trim each die once, at test, with the trim search logic or an equivalent
 tester program:
 
-1. Power vdd and vdda at 1.62 V, the low end of the operating range.
+1. Power vdd and vdda at 1.62 V, the low end of the operating range, at 25 C.
 2. Run at 20 MHz. For each code from 0 upwards, set the code while the macro is idle, then write every
    word with 0x0000, read it in the very next cycle, write it with 0xffff and read it in the very next
    cycle. Each read must follow its write directly, because a cell that was just written is in its
@@ -118,13 +158,50 @@ tester program:
 Program the kept code on the trim pins of the die in the application. The trim search logic
 (rtl/trim_search.sv) carries out steps 2 to 4 and takes 66 cycles per code tried.
 
+The code kept at 1.62 V and 25 C must hold over the whole operating range. ``make trim-carry`` trims one
+die of each process corner on its model at that condition and carries the code to 1.98 V and to 0 and
+70 C, where it runs the march on the model again and checks the sense ratio. Its results, failures
+included, are in the page "Trim carried over supply and temperature".
+
+In the run of ``make trim-carry`` that the page records (model, with block runs on the extracted column and
+replica at each condition), the trim kept codes 4 (tt and fs), 3 (ss) and 5 (ff and sf), and every
+condition held. The march read every bit right at the kept code, and the model's sense ratio stayed
+between 1.307 (ss, 1.98 V, 70 C) and 1.798 (sf, 1.98 V, 0 C). At tt and 70 C, and at ss with 1.98 V or
+70 C, the kept code is also the first passing code there, so the spare code that the search keeps above
+the first pass at test is used up at those conditions, although the march still passes.
+
 Electrical characteristics
 --------------------------
 
-The table of results, with the run that made each figure, is in the README. The macro, sense timing,
-retention and round trip benches simulate the drawn column and replica as extracted from their layout
-(capacitance only, with coupling capacitors under 0.5 fF grounded on both nets). The cell margins come from
-the bitcell's schematic.
+The macro, sense timing, retention and round trip benches simulate the drawn column and replica as
+extracted from their layout (capacitance only, with coupling capacitors under 0.5 fF grounded on both
+nets), with the other blocks from their schematics. The cell margins come from the bitcell's schematic.
+Each figure below is the worst over the corners and mismatch samples that its row names, with the point
+where it was found.
+
+.. results: written by newel/datasheet.py from a signoff run; edit the script, not the table
+
+.. end of results
+
+Curves
+------
+
+The butterflies at the points where the hold and read SNM are least:
+
+.. image:: figures/butterfly.png
+   :width: 80%
+
+Sense delay from the data read word line to SAE at every trim code and corner (sense timing bench,
+extracted replica). Adjacent codes differ by 1.2 to 1.35 times:
+
+.. image:: figures/sense_delay.png
+   :width: 60%
+
+Read access and supply current of every die, each at its corner's own supply and temperature (macro
+bench, extracted column and replica):
+
+.. image:: figures/access_current.png
+   :width: 80%
 
 Layout
 ------

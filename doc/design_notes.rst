@@ -200,6 +200,13 @@ The control's SAE latch flipped in the periphery deck at ss and fs.
    corners (signoff's start-up file, six side by side) gave clk to RWL and SAE to dout within 3.3 ps of
    factor 1 in 59 to 90 CPU seconds against 94 to 123.
 
+The march on the model counted bits wrong that it had read right.
+   The bench that runs the trim search's march at one code (tb/march_run.sv) first added $countones of
+   dout against the written word to an int, and gave 128 wrong bits at code 7 of the tt model (block runs
+   of signoff sim trim_search at tt), where a print of every word read showed none wrong (Icarus 13.0). It
+   now counts bit by bit, and gives 256 wrong bits at codes 0 to 2 and none at codes 3 to 7 of that
+   model, whose slowest path with the capture lead needs 345 ps and whose code 3 fires at 345 ps.
+
 Macro
 -----
 

@@ -10,13 +10,19 @@ from pathlib import Path
 
 import numpy as np
 
+from newel.model_check import printed
+
 ROOT = Path(__file__).resolve().parent.parent
 START = "<!-- results: written by newel/datasheet.py from a signoff run; edit the script, not the table -->"
 END = "<!-- end of results -->"
+RST_START = ".. results: written by newel/datasheet.py from a signoff run; edit the script, not the table"
+RST_END = ".. end of results"
+DIE_FIGURES = ("trim_code", "access_ns", "model_access_ns", "model_error_pct", "sense_ratio", "idd_ua", "cycles", "cpu_s")
 SOURCES = {"macro": "transistors (extracted column and replica), model for trim", "trim_logic": "model",
            "trim_flow": "routed netlist", "cell_margins": "transistors (schematic)",
            "sense_timing": "transistors (extracted replica)", "retention": "transistors (extracted column)",
-           "round_trip": "transistors (extracted column and replica), model for trim"}
+           "round_trip": "transistors (extracted column and replica), model for trim",
+           "trim_search": "model (block runs on the extracted column and replica)"}
 
 
 def load_rows(run):
@@ -29,19 +35,27 @@ def load_rows(run):
     return report, table, values
 
 
-def results_table(run, label):
-    """The README's table: one line a row of the specification, as the run judged it."""
+def judged_rows(run):
+    """The run's verdict, and each row of the specification as it judged it: about, limit, worst, unit, where,
+    status and the figure's source."""
     report, table, _ = load_rows(run)
     limits = {}
     for path in sorted((ROOT / "signoff").glob("*.toml")):
         limits |= {row["about"]: row for row in _spec_rows(path)}
-    lines = [f"Figures from {label}. The run's verdict: {report.get('verdict', 'none recorded')}.", "",
-             "| Row | Limit | Worst | Unit | Where | Status | Source |", "|---|---|---|---|---|---|---|"]
+    rows = []
     for line in table:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        about, limit, worst, unit, where, _, _, status = cells
+        about, limit, worst, unit, where, _, _, status = [cell.strip() for cell in line.strip("|").split("|")]
         bench = limits.get(about, {}).get("figure", ".").split(".")[0]
-        lines.append(f"| {about} | {limit} | {worst} | {unit} | {where} | {status_word(status)} | {SOURCES.get(bench, bench)} |")
+        rows.append([about, limit, worst, unit, where, status_word(status), SOURCES.get(bench, bench)])
+    return report.get("verdict", "none recorded"), rows
+
+
+def results_table(run, label):
+    """The README's table: one line a row of the specification, as the run judged it."""
+    verdict, rows = judged_rows(run)
+    lines = [f"Figures from {label}. The run's verdict: {verdict}.", "",
+             "| Row | Limit | Worst | Unit | Where | Status | Source |", "|---|---|---|---|---|---|---|"]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
     return "\n".join(lines)
 
 
@@ -59,34 +73,43 @@ def _spec_rows(path):
 
 
 def write_readme(table):
-    readme = ROOT / "README.md"
-    text = readme.read_text()
-    if START not in text or END not in text:
-        raise RuntimeError("README.md has no results markers")
-    head, rest = text.split(START, 1)
-    _, tail = rest.split(END, 1)
-    readme.write_text(f"{head}{START}\n{table}\n{END}{tail}")
+    write_between(ROOT / "README.md", table)
+
+
+def run_folder(run, bench, where):
+    """The folder in which signoff ran one point of a bench, from the point as its table names it."""
+    return run / "spec" / bench / re.sub(r"[^\w.+-]", "_", where)
+
+
+def worst_point(values, row):
+    """The point at which a row's figure is least, as values.csv names it."""
+    found = [(float(value["value"]), value["where"]) for value in values if value["row"] == row]
+    if not found:
+        raise RuntimeError(f"the run holds no value of {row}")
+    return min(found)
 
 
 def plot_butterfly(run, out):
-    """Hold and read butterflies of the first tt sample at 0 C."""
+    """The hold butterfly where the hold SNM is least and the read butterfly where the read SNM is least."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    folders = sorted((run / "spec" / "cell_margins").glob("tt_temp_0_*"))
-    if not folders:
-        raise RuntimeError(f"no cell_margins run at tt under {run}")
-    data = np.loadtxt(folders[0] / "butterfly.txt", skiprows=1)
-    figure, axes = plt.subplots(1, 2, figsize=(7, 3.4))
-    for axis, (x1, q1, q2, x2, title) in zip(axes, [(1, 2, 3, 4, "hold, vdda = 1.14 V"), (5, 6, 7, 8, "read, vdd = 1.62 V")]):
+    _, _, values = load_rows(run)
+    figure, axes = plt.subplots(1, 2, figsize=(7, 3.5))
+    for axis, row, (x1, q1, q2, x2), kind in zip(axes, ("hold_snm", "read_snm"), ((1, 2, 3, 4), (5, 6, 7, 8)), ("hold", "read")):
+        snm, where = worst_point(values, row)
+        curves = run_folder(run, "cell_margins", where) / "butterfly.txt"
+        if not curves.is_file():
+            raise RuntimeError(f"no butterfly at {curves}")
+        data = np.loadtxt(curves, skiprows=1)
         axis.plot(data[:, x1], data[:, q1], label="inverter 1 (Q from X)")
         axis.plot(data[:, x2], data[:, q2], label="loop (X from Q)")
         axis.set_xlabel("X (V)")
         axis.set_ylabel("Q (V)")
-        axis.set_title(title, fontsize=9)
+        axis.set_title(f"{kind}, SNM {snm:.1f} mV\n{where}", fontsize=8)
         axis.grid(alpha=0.3)
     axes[0].legend(fontsize=7)
-    figure.suptitle(f"Butterfly, tt, 0 C, one mismatch sample ({folders[0].name})", fontsize=9)
+    figure.suptitle("Butterflies at the worst point over corners and mismatch (schematic)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
@@ -115,6 +138,76 @@ def plot_sense_delay(run, out):
     figure.savefig(out, dpi=90)
 
 
+def die_figures(run):
+    """{point: figures} of every die of the macro bench at a corner's own supply and temperature."""
+    found = {}
+    for log in sorted((run / "spec" / "macro").glob("*_sample_*/command.log")):
+        found[log.parent.name.replace("_", " ")] = printed(log, DIE_FIGURES)
+    if not found:
+        raise RuntimeError(f"no die of the macro bench under {run}")
+    return found
+
+
+def plot_access_current(run, out):
+    """Read access and supply current of every die, by corner."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    dies = die_figures(run)
+    present = {point.split()[0] for point in dies}
+    corners = [corner for corner in ("tt", "ss", "ff", "sf", "fs") if corner in present] + sorted(present - {"tt", "ss", "ff", "sf", "fs"})
+    figure, axes = plt.subplots(1, 2, figsize=(7, 3.2))
+    for axis, name, label, limit, limit_corner in ((axes[0], "access_ns", "read access (ns)", 6, "ss"),
+                                                  (axes[1], "idd_ua", "supply current (uA)", 70, "tt")):
+        for point, figures in dies.items():
+            axis.plot(corners.index(point.split()[0]), figures[name], "o", color="C0")
+        axis.plot([corners.index(limit_corner) - 0.3, corners.index(limit_corner) + 0.3], [limit, limit], color="C3",
+                  label=f"limit at {limit_corner}")
+        axis.set_xticks(range(len(corners)), corners)
+        axis.set_ylabel(label)
+        axis.set_ylim(0, 1.15 * max(limit, *(figures[name] for figures in dies.values())))
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=7)
+    figure.suptitle("Every die after trim, at its corner's supply and temperature (extracted column and replica)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def rst_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header, *rows]:
+        lines += [f"   * - {cells[0]}", *(f"     - {cell}" for cell in cells[1:])]
+    return "\n".join(lines)
+
+
+def characteristics(run, label):
+    """The datasheet's electrical characteristics: each row of the specification as judged, then every die."""
+    verdict, rows = judged_rows(run)
+    dies = die_figures(run)
+    die_rows = [[point, f"{figures['trim_code']:.0f}", f"{figures['access_ns']:.3f}", f"{figures['model_access_ns']:.3f}",
+                 f"{figures['model_error_pct']:.1f}", f"{figures['sense_ratio']:.3f}", f"{figures['idd_ua']:.2f}",
+                 f"{figures['cycles']:.0f}", f"{figures['cpu_s']:.0f}"] for point, figures in dies.items()]
+    return "\n".join([
+        f"Figures from {label}. The run's verdict: {verdict}.", "",
+        rst_table(["Row", "Limit", "Worst", "Unit", "Where", "Status", "Source"], rows), "",
+        "Each die of the macro bench at its corner's own supply and temperature, after its trim search on its own "
+        "model. Access and supply current are from the whole-macro run on the extracted column and replica, the "
+        "model's access from the die's own block runs.", "",
+        rst_table(["Die", "Kept code", "Access (ns)", "Model access (ns)", "Model error (%)", "Sense ratio",
+                   "Supply current (uA)", "Cycles", "CPU (s)"], die_rows)])
+
+
+def write_between(path, text):
+    """Replace what stands between the results markers of a file."""
+    start, end = (RST_START, RST_END) if path.suffix == ".rst" else (START, END)
+    whole = path.read_text()
+    if start not in whole or end not in whole:
+        raise RuntimeError(f"{path} has no results markers")
+    head, rest = whole.split(start, 1)
+    _, tail = rest.split(end, 1)
+    path.write_text(f"{head}{start}\n\n{text}\n\n{end}{tail}" if path.suffix == ".rst" else f"{head}{start}\n{text}\n{end}{tail}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/newel_sram", help="folder of a whole signoff run")
@@ -127,12 +220,19 @@ def main(argv=None):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     label = args.label or f"signoff run signoff/newel_sram.toml, commit {commit}"
     print(f"datasheet: results from {run}")
-    write_readme(results_table(run, label))
-    figures = ROOT / "doc" / "figures"
-    figures.mkdir(exist_ok=True)
-    plot_butterfly(run, figures / "butterfly_tt.png")
-    plot_sense_delay(run, figures / "sense_delay.png")
-    print("datasheet: wrote README.md results, doc/figures/butterfly_tt.png, doc/figures/sense_delay.png")
+    try:
+        write_readme(results_table(run, label))
+        write_between(ROOT / "doc" / "datasheet.rst", characteristics(run, label))
+        figures = ROOT / "doc" / "figures"
+        figures.mkdir(exist_ok=True)
+        plot_butterfly(run, figures / "butterfly.png")
+        plot_sense_delay(run, figures / "sense_delay.png")
+        plot_access_current(run, figures / "access_current.png")
+    except (RuntimeError, OSError, ValueError, KeyError) as error:
+        print(f"datasheet failed: {error}", file=sys.stderr)
+        return 1
+    print("datasheet: wrote the README's results, the datasheet's electrical characteristics, doc/figures/butterfly.png, "
+          "doc/figures/sense_delay.png and doc/figures/access_current.png")
     return 0
 
 

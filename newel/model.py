@@ -7,12 +7,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["rtl/newel_sram_model.sv", "rtl/trim_search.sv", "tb/trim_run.sv"]
 FIGURES = ("trim_code", "trim_fail", "model_access_ps", "search_cycles")
 
 
-def search(die_path, work_dir):
-    """Run the trim search of one die file in Icarus; returns the kept code, the flag and the model's access."""
+def icarus(bench, die_path, work_dir, arguments=()):
+    """Compile the model with one of its benches, run it on a die file, and return the figures that it printed."""
     work = Path(work_dir)
     work.mkdir(parents=True, exist_ok=True)
     die = Path(die_path).resolve()
@@ -20,20 +19,35 @@ def search(die_path, work_dir):
         raise RuntimeError(f"no die file at {die}")
 
     # compile and run
-    binary = work / "trim_run.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *(str(ROOT / source) for source in SOURCES)],
+    binary = work / f"{bench}.vvp"
+    sources = ["rtl/newel_sram_model.sv", "rtl/trim_search.sv", f"tb/{bench}.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *(str(ROOT / source) for source in sources)],
                    check=True, capture_output=True, text=True)
-    done = subprocess.run(["vvp", "-n", str(binary), f"+die={die}"], capture_output=True, text=True)
-    (work / "trim_run.log").write_text(done.stdout + done.stderr)
+    done = subprocess.run(["vvp", "-n", str(binary), f"+die={die}", *arguments], capture_output=True, text=True)
+    (work / f"{bench}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
-        raise RuntimeError(f"the trim search failed on {die}: {(done.stdout + done.stderr).strip()[-400:]}")
+        raise RuntimeError(f"{bench} failed on {die}: {(done.stdout + done.stderr).strip()[-400:]}")
+    return {name: int(value) for name, value in re.findall(r"(?m)^(\w+) = (-?\d+)\s*$", done.stdout)}
 
-    # read the verdict
-    found = dict(re.findall(r"(?m)^(\w+) = (-?\d+)\s*$", done.stdout))
-    if missing := [name for name in FIGURES if name not in found]:
-        raise RuntimeError(f"the trim search printed no {', '.join(missing)}; see {work / 'trim_run.log'}")
-    return {"code": int(found["trim_code"]), "fail": found["trim_fail"] == "1",
-            "model_access_ns": int(found["model_access_ps"]) / 1000, "cycles": int(found["search_cycles"])}
+
+def expect(found, names, log):
+    if missing := [name for name in names if name not in found]:
+        raise RuntimeError(f"the model's bench printed no {', '.join(missing)}; see {log}")
+
+
+def search(die_path, work_dir):
+    """Run the trim search of one die file in Icarus; returns the kept code, the flag and the model's access."""
+    found = icarus("trim_run", die_path, work_dir)
+    expect(found, FIGURES, Path(work_dir) / "trim_run.log")
+    return {"code": found["trim_code"], "fail": found["trim_fail"] == 1,
+            "model_access_ns": found["model_access_ps"] / 1000, "cycles": found["search_cycles"]}
+
+
+def march(die_path, code, work_dir):
+    """Run the trim search's march at one code on the model: (bits read wrong, the model's access in ns)."""
+    found = icarus("march_run", die_path, work_dir, [f"+code={code}"])
+    expect(found, ("march_errors", "model_access_ps"), Path(work_dir) / "march_run.log")
+    return found["march_errors"], found["model_access_ps"] / 1000
 
 
 def read_die(path):

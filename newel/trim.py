@@ -17,11 +17,12 @@ def trim(setting, leakage=False):
 def main():
     try:
         setting = blocks.Setting.from_environment()
-        _, found = trim(setting, leakage=True)
+        parameters, found = trim(setting, leakage=True)
     except (RuntimeError, subprocess.SubprocessError) as error:
         print(f"trim search failed: {error}", file=sys.stderr)
         return 1
     model.print_verdict(found)
+    print(f"sense_ratio = {parameters.sense_ps[found['code']] / parameters.slowest_ps:.4f}")
     print(f"cpu_s = {setting.cpu_seconds:.0f}")
     return 0
 

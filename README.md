@@ -86,8 +86,22 @@ The unit tests and the build alone:
 | `make column-lvs` | Draws the column and runs `signoff run signoff/column.toml`: Magic and KLayout DRC, netgen LVS, extraction and a read of a 1 on the extracted column at tt, ss and ff; fails unless the verdict is SIGNOFF PASS |
 | `make layout` | Draws the column and the replica from layout/core.tcl into build/layout |
 | `make extract` | Extracts both through `signoff extract` and writes the reduced netlists that the macro's benches simulate (coupling under 0.5 fF grounded) |
-| `make model-check` | Not built yet (listed in signoff/pending) |
-| `make datasheet` | The README's table of results, the datasheet plots and the layout pictures, from the last `make corners` (which it runs first if there is none) |
+| `make model-check` | The model's read access against the extracted column's for every die of the last `make corners` (which it runs first if there is none), each die's model from its own block runs; prints each die's error, the worst per corner and the worst of all, and fails unless that run met the model agreement row (15 %) |
+| `make trim-carry` | Trims one die of each process corner on its model at 1.62 V and 25 C, carries the code to 1.98 V and to 0 and 70 C with block runs there, runs the march on the model and checks the sense ratio at each condition, and writes doc/trim_carry.rst; fails where any condition fails (about 15 CPU-minutes a corner, the five corners side by side) |
+| `make datasheet` | The datasheet's electrical characteristics and curves, the README's table of results and the layout pictures, from the last `make corners` (which it runs first if there is none) |
+
+## Planted faults
+
+Each fault is a patch in tests/faults that `signoff run` applies to a copy of the project, rebuilds, and
+reruns the row that must catch it.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| bitcell_short_pullup | Inverter 2's pull-up drawn at minimum length in the bitcell | retention_leakage |
+| replica_code_order | Two trim decoder group outputs swapped in the replica | code_step_min (sense timing bench) |
+| trim_pin_order | The replica's trim decoder wired to the trim pins in reverse bit order | model_sense_ratio (in hand runs of signoff sim trim_search at tt, the model's ratio at the kept code fell from 1.40 to 0.87) |
+| trim_keeps_first_pass | The trim search keeps the first passing code, not the one above it | trim_bench |
+| column_bitline_via | The read bitline's via to the precharge and sense stage left out of the column's layout | the column's LVS |
 
 ## Repository
 
