@@ -19,12 +19,13 @@ Block diagram
    trim[2:0] ------->[ replica column: trim decoder, 37 replica cells, load, trip ]--SAE--->[ output flops ]--> dout[15:0]
    ret ------------->[ retention gating: no access, LCL high, bitlines parked at 0 V ]
 
-The row decoder drives one word's read word line (RWL) in a read and its write word line (WWL) with its
-loop-cut line (LCL) in a write. In a read the selected cells pull their precharged read bitlines (RBL)
+The row decoder drives one word's read word line (RWL) in a read, and in a write its write word line
+(WWL) while its loop control line (LCL) falls to open the cells' inverter loop. In a read the selected cells pull their precharged read bitlines (RBL)
 down, and the skewed inverter of each column flips when its bitline falls past its trip. The replica
 column starts with the data word lines and pulls its own bitline down through the cells that the trim
-code enables. Its trip fires SAE, which captures the sense outputs in the output flops and closes the
-word lines, and the precharge returns after them.
+code enables. When that bitline trips, the replica stops its own word lines and ends the data word lines
+within a few gate delays, and fires SAE through a buffer. SAE captures the sense outputs in the output
+flops, and the precharge returns after the word lines have fallen.
 
 Ports
 -----
@@ -107,8 +108,9 @@ the edge, and dout holds until the next read. Every figure of the specification 
      - 0.6 ns
      - din hold bench at ss, tt and ff (schematic), see below
    * - addr, ce, we and din setup before the rising edge
-     - the kit flop's setup time
-     - sky130_fd_sc_hd__dfxtp_1 and the clock gate's latch; not characterised on this macro
+     - the kit cells' setup times
+     - the input and din flops (sky130_fd_sc_hd__dfxtp_1 and dfxbp_1) and the data clock gate (dlclkp_2), as
+       the kit's Liberty gives them plus the wire to each pin. Not simulated on this macro
 
 The din flops are clocked only in write cycles, through a kit clock gate that latches ce and we while clk
 is low, so din is a don't-care in reads and idle cycles and the write bitlines stay still there. Because
