@@ -130,12 +130,12 @@ running in retention. The access in the cycle in which ret is sampled high, and 
 released, are blocked. In that blocked cycle after release the macro refreshes its replica column, because
 the return of vdda leaves every stored 1 in its slowest read state, so you can read straight after it.
 
-The wake-up time follows vdda. In the retention round trips at ss and fs (1.62 V, 0 C, vret 1.14 V,
-extracted column and replica, CI run of commit 2cf68fc), vdda was ramped back over 500 ns, and every cell's
-high storage node was within 5 % of vdd 416 ns after the ramp started. The bench releases ret 575 ns after
-the ramp starts and reads each word back before any write. It now writes six words that hold both values
-in every bit, and a hand run of it at ss (sample 2, schematic replica) read all six right with a wake-up
-of 415.7 ns.
+The wake-up time follows vdda. The retention round trip bench writes six words that hold both values in
+every bit, enters retention, lowers vdda to 1.14 V, ramps it back to vdd over 500 ns, releases ret 575 ns
+after the ramp starts, and reads each word back before any write (ss and fs, 1.62 V, 0 C, extracted
+column and replica). Its wake-up time runs from the start of the ramp until every cell's high storage
+node is within 5 % of vdd. Release ret no sooner than that after vdda starts to rise. The wake-up of
+each round trip is in the table of electrical characteristics.
 
 Production trim
 ---------------

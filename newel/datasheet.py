@@ -148,6 +148,19 @@ def die_figures(run):
     return found
 
 
+def round_trips(run):
+    """{point: figures} of every retention round trip; the wake-up is None where the cells never came within the band."""
+    found = {}
+    for log in sorted((run / "spec" / "round_trip").glob("*_sample_*/command.log")):
+        figures = printed(log, ("errors", "wait_ns", "cycles", "cpu_s"))
+        wake = re.search(r"(?m)^wakeup_ns = (\S+)\s*$", log.read_text(errors="replace"))
+        figures["wakeup_ns"] = float(wake[1]) if wake else None
+        found[log.parent.name.replace("_", " ")] = figures
+    if not found:
+        raise RuntimeError(f"no retention round trip under {run}")
+    return found
+
+
 def plot_access_current(run, out):
     """Read access and supply current of every die, by corner."""
     import matplotlib
@@ -194,7 +207,15 @@ def characteristics(run, label):
         "model. Access and supply current are from the whole-macro run on the extracted column and replica, the "
         "model's access from the die's own block runs.", "",
         rst_table(["Die", "Kept code", "Access (ns)", "Model access (ns)", "Model error (%)", "Sense ratio",
-                   "Supply current (uA)", "Cycles", "CPU (s)"], die_rows)])
+                   "Supply current (uA)", "Cycles", "CPU (s)"], die_rows), "",
+        "Each retention round trip (1.62 V, 0 C, vret 1.14 V, extracted column and replica): the wake-up from the "
+        "start of vdda's rise until every high storage node is within 5 % of vdd, and the release of ret after "
+        "that start.", "",
+        rst_table(["Round trip", "Bits wrong", "Wake-up (ns)", "ret released (ns)", "Clocked cycles", "CPU (s)"],
+                  [[point, f"{trip['errors']:.0f}",
+                    "not reached" if trip["wakeup_ns"] is None else f"{trip['wakeup_ns']:.1f}",
+                    f"{trip['wait_ns']:.1f}", f"{trip['cycles']:.0f}", f"{trip['cpu_s']:.0f}"]
+                   for point, trip in round_trips(run).items()])])
 
 
 def write_between(path, text):

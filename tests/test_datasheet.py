@@ -82,3 +82,17 @@ def test_results_go_between_the_markers(tmp_path):
     page.write_text("no markers\n")
     with pytest.raises(RuntimeError):
         datasheet.write_between(page, "new")
+
+
+def test_round_trips_with_and_without_a_wake_up(run):
+    trips = datasheet.round_trips(run)
+    assert trips["ss sample 1"]["wakeup_ns"] == 415.7 and trips["fs sample 2"]["wakeup_ns"] is None
+    text = datasheet.characteristics(run, "a test run")
+    assert "   * - fs sample 2\n     - 2\n     - not reached\n     - 575.0" in text
+    assert "   * - ss sample 1\n     - 0\n     - 415.7\n     - 575.0\n     - 19\n     - 773" in text
+
+
+def test_no_round_trip_fails(run):
+    shutil.rmtree(run / "spec" / "round_trip")
+    with pytest.raises(RuntimeError):
+        datasheet.characteristics(run, "a test run")
