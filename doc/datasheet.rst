@@ -183,6 +183,335 @@ where it was found.
 
 .. results: written by newel/datasheet.py from a signoff run; edit the script, not the table
 
+Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commit 3f5f4b5 (2026-12-27), with the column and the replica extracted from their layout (capacitance, coupling under 0.5 fF grounded), the other cells from their schematics and the trim from the model. The run's verdict: OPEN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Status
+     - Source
+   * - Hold SNM at 1.14 V, every corner, 0 and 70 C, minimum over mismatch (transistors)
+     - at least 120
+     - 234.8
+     - mV
+     - fs temp=0 vdd=1.62 vret=1.14 sample 6
+     - met
+     - transistors (schematic)
+   * - Read SNM at 1.62 V, worst corner, minimum over mismatch (transistors)
+     - at least 110
+     - 303.4
+     - mV
+     - ss temp=0 vdd=1.62 vret=1.14 sample 1
+     - met
+     - transistors (schematic)
+   * - Write margin at 1.62 V, worst corner, minimum over mismatch (transistors)
+     - at least 150
+     - 232.6
+     - mV
+     - fs temp=0 vdd=1.62 vret=1.14 sample 2
+     - met
+     - transistors (schematic)
+   * - Read access, clock to data, after trim, ss, 1.62 V, 0 C (extracted column)
+     - at most 6
+     - 4.605
+     - ns
+     - ss sample 1
+     - met
+     - transistors (extracted column and replica), model for trim
+   * - After trim, sense fire over the slowest cell's bitline development (extracted column)
+     - at least 1.2, at most 2
+     - 1.329
+     - 
+     - ss sample 1
+     - met
+     - transistors (extracted column and replica), model for trim
+   * - Smallest ratio of sense delay between adjacent trim codes
+     - at least 1.2
+     - 1.2091
+     - 
+     - ss
+     - met
+     - transistors (extracted replica)
+   * - Largest ratio of sense delay between adjacent trim codes
+     - at most 1.35
+     - 1.3282
+     - 
+     - sf
+     - met
+     - transistors (extracted replica)
+   * - Bits read wrong at trim code 0
+     - at least 1
+     - 11
+     - 
+     - ss sample 1
+     - met
+     - transistors (extracted column and replica), model for trim
+   * - Bits read wrong at trim code 7
+     - at most 0
+     - 0
+     - 
+     - tt sample 1
+     - met
+     - transistors (extracted column and replica), model for trim
+   * - Array leakage in retention at ff, 1.26 V, 70 C (transistors)
+     - at most 1
+     - 0.0086388
+     - uA
+     - ff
+     - met
+     - transistors (extracted column)
+   * - Supply current at typical, 1.8 V, 25 C, alternating read and write at 20 MHz (transistors)
+     - at most 70
+     - 75.64
+     - uA
+     - tt sample 1
+     - missed
+     - transistors (extracted column and replica), model for trim
+   * - Checkerboard and inverse written and read, whole macro at typical
+     - at most 0
+     - 0
+     - 
+     - tt sample 1
+     - met
+     - transistors (extracted column and replica), model for trim
+   * - Checkerboard and inverse written and read, whole macro at every corner
+     - at most 0
+     - 0
+     - 
+     - tt sample 1
+     - met
+     - transistors (extracted column and replica), model for trim
+   * - Model read access against the extracted column
+     - at most 15
+     - 8.329
+     - %
+     - ss sample 1
+     - met
+     - transistors (extracted column and replica), model for trim
+   * - Self-checking bench of the trim search around the model
+     - at most 0
+     - 0
+     - 
+     - tt
+     - met
+     - model
+   * - Outputs unknown after reset in Icarus
+     - at most 0
+     - 0
+     - 
+     - tt
+     - met
+     - model
+   * - Worst setup slack at the slow and fast Liberty corners, 5 % derate
+     - at least 0
+     - 35.462
+     - ns
+     - tt
+     - met
+     - routed netlist
+   * - Worst hold slack at the slow and fast Liberty corners, 5 % derate
+     - at least 0
+     - 0.1004
+     - ns
+     - tt
+     - met
+     - routed netlist
+   * - Violations after detailed routing
+     - at most 0
+     - 0
+     - 
+     - tt
+     - met
+     - routed netlist
+   * - Hold SNM at 1.0 V, typical
+     - at least 60
+     - 352.9
+     - mV
+     - tt vret=1.0
+     - met (stretch)
+     - transistors (schematic)
+   * - Clean pattern at 1.5 V, typical
+     - at most 0
+     - 0
+     - 
+     - tt vdd=1.5
+     - met (stretch)
+     - transistors (extracted column and replica), model for trim
+   * - After trim on the model, sense delay at the kept code over the slowest of the model's 256 read paths (model, block runs)
+     - at least 1.2, at most 2
+     - 1.4019
+     - 
+     - tt
+     - met
+     - model (block runs on the extracted column and replica)
+   * - Array leakage in retention at ff, 1.26 V, 70 C, every cell with its own mismatch draw (transistors)
+     - at most 1
+     - 0.0099525
+     - uA
+     - ff sample 2
+     - met
+     - transistors (extracted column)
+   * - Retained pattern read back after a retention round trip, before any write (transistors)
+     - at most 0
+     - 0
+     - 
+     - ss sample 1
+     - met
+     - transistors (extracted column and replica), model for trim
+   * - Sense fire at the kept code over the slowest read path's development, replica and cells at their DC levels (transistors)
+     - at least 1.2, at most 2
+     - 1.271
+     - 
+     - ss sample 1
+     - met
+     - transistors (extracted column and replica), model for trim
+
+Each die of the macro bench at its corner's own supply and temperature, after its trim search on its own model. Access and supply current are from the whole-macro run on the extracted column and replica, the model's access from the die's own block runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Die
+     - Kept code
+     - Access (ns)
+     - Model access (ns)
+     - Model error (%)
+     - Sense ratio
+     - Supply current (uA)
+     - Cycles
+     - CPU (s)
+   * - ff sample 1
+     - 5
+     - 2.029
+     - 1.894
+     - 6.6
+     - 1.682
+     - 91.67
+     - 69
+     - 1633
+   * - ff sample 2
+     - 5
+     - 2.026
+     - 1.894
+     - 6.5
+     - 1.658
+     - 91.54
+     - 69
+     - 1626
+   * - fs sample 1
+     - 4
+     - 3.660
+     - 3.402
+     - 7.1
+     - 1.382
+     - 66.72
+     - 69
+     - 1625
+   * - fs sample 2
+     - 4
+     - 3.652
+     - 3.402
+     - 6.8
+     - 1.522
+     - 66.49
+     - 69
+     - 1663
+   * - sf sample 1
+     - 5
+     - 3.506
+     - 3.230
+     - 7.9
+     - 1.814
+     - 66.39
+     - 69
+     - 1712
+   * - sf sample 2
+     - 5
+     - 3.480
+     - 3.230
+     - 7.2
+     - 1.788
+     - 66.36
+     - 69
+     - 1720
+   * - ss sample 1
+     - 3
+     - 4.605
+     - 4.221
+     - 8.3
+     - 1.329
+     - 70.00
+     - 69
+     - 1805
+   * - ss sample 2
+     - 3
+     - 4.574
+     - 4.221
+     - 7.7
+     - 1.429
+     - 69.75
+     - 69
+     - 1725
+   * - tt sample 1
+     - 4
+     - 2.745
+     - 2.540
+     - 7.5
+     - 1.451
+     - 75.64
+     - 69
+     - 1724
+   * - tt sample 2
+     - 4
+     - 2.733
+     - 2.540
+     - 7.1
+     - 1.438
+     - 75.47
+     - 69
+     - 1678
+
+Each retention round trip (1.62 V, 0 C, vret 1.14 V, extracted column and replica): the wake-up from the start of vdda's rise until every high storage node is within 5 % of vdd, and the release of ret after that start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Round trip
+     - Bits wrong
+     - Wake-up (ns)
+     - ret released (ns)
+     - Clocked cycles
+     - CPU (s)
+   * - fs sample 1
+     - 0
+     - 415.7
+     - 575.0
+     - 19
+     - 538
+   * - fs sample 2
+     - 0
+     - 415.7
+     - 575.0
+     - 19
+     - 500
+   * - ss sample 1
+     - 0
+     - 415.7
+     - 575.0
+     - 19
+     - 508
+   * - ss sample 2
+     - 0
+     - 415.7
+     - 575.0
+     - 19
+     - 534
+
 .. end of results
 
 Curves

@@ -340,7 +340,10 @@ A die took more than its budget of CPU time.
    cheaper whole-macro runs. In the CI run of commit 2cf68fc, with the column and the replica extracted and
    reduced, the die runs took 1,236 to 1,462 CPU-seconds and the block runs 104 to 345 s, 21.9 to 27.4
    CPU-minutes a die, and the whole CI run, with the drawn cells' configurations beside the macro's, took
-   66.0 minutes. Listed in signoff/pending as macro_cpu.
+   66.0 minutes. With every die making its own block runs and the bitcell's M1 at 1.68 um, the CI run of
+   commit 3f5f4b5 (machine otherwise idle) took 61.9 minutes and 369 CPU-minutes: dies of 1,625 to 1,805
+   CPU-seconds (whole-macro runs of 1,380 to 1,560, 20.0 to 22.6 s a cycle) and round trips of 500 to 538.
+   Listed in signoff/pending as macro_cpu.
 
 The replica bitline ran on far past its trip.
    The group word lines stayed on until the control's done latch ended the read, so at code 3 the replica

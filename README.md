@@ -18,13 +18,15 @@ production test by a march on the timed model.
 
 ## Results
 
-The table below is from the CI run of commit 52c36fd. Its verdict is OPEN because the supply current at tt is 75.6 uA,
-over the limit of 70, which stands in signoff/pending with its three recorded attempts. The run took 92.6 minutes
-on 8 cores, over the CI budget of 60 (macro_cpu in signoff/pending). The commits after 52c36fd change only this
-README, the datasheet's figures and signoff/pending. See doc/design_notes.rst for how each figure was reached.
+The table below is from the CI run of commit 3f5f4b5. Its verdict is OPEN because the supply current at tt is 75.6 uA,
+over the limit of 70, which stands in signoff/pending with its three recorded attempts. The run took 61.9 minutes
+and 369 CPU-minutes on 8 cores with nothing else running, over the CI budget of 60 (macro_cpu in signoff/pending).
+The commits after 3f5f4b5 change only this README, the datasheet's text, table and figures, the design notes and
+signoff/pending. `make model-check` on that run's dies gives a worst model error of 8.33 % (ss), and the datasheet
+has the electrical characteristics die by die. See doc/design_notes.rst for how each figure was reached.
 
 <!-- results: written by newel/datasheet.py from a signoff run; edit the script, not the table -->
-Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commit 52c36fd (2026-12-27), with the column and the replica extracted from their layout (capacitance, coupling under 0.5 fF grounded), the other cells from their schematics and the trim from the model. The run's verdict: OPEN.
+Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commit 3f5f4b5 (2026-12-27), with the column and the replica extracted from their layout (capacitance, coupling under 0.5 fF grounded), the other cells from their schematics and the trim from the model. The run's verdict: OPEN.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
@@ -49,6 +51,7 @@ Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commi
 | Violations after detailed routing | at most 0 | 0 |  | tt | met | routed netlist |
 | Hold SNM at 1.0 V, typical | at least 60 | 352.9 | mV | tt vret=1.0 | met (stretch) | transistors (schematic) |
 | Clean pattern at 1.5 V, typical | at most 0 | 0 |  | tt vdd=1.5 | met (stretch) | transistors (extracted column and replica), model for trim |
+| After trim on the model, sense delay at the kept code over the slowest of the model's 256 read paths (model, block runs) | at least 1.2, at most 2 | 1.4019 |  | tt | met | model (block runs on the extracted column and replica) |
 | Array leakage in retention at ff, 1.26 V, 70 C, every cell with its own mismatch draw (transistors) | at most 1 | 0.0099525 | uA | ff sample 2 | met | transistors (extracted column) |
 | Retained pattern read back after a retention round trip, before any write (transistors) | at most 0 | 0 |  | ss sample 1 | met | transistors (extracted column and replica), model for trim |
 | Sense fire at the kept code over the slowest read path's development, replica and cells at their DC levels (transistors) | at least 1.2, at most 2 | 1.271 |  | ss sample 1 | met | transistors (extracted column and replica), model for trim |
