@@ -83,6 +83,10 @@ class Parameters:
     def slowest_ps(self):
         return max(self.development_ps)
 
+    def sense_ratio(self, code):
+        """Sense delay at a code over the slowest read path's development."""
+        return self.sense_ps[code] / self.slowest_ps
+
     def records(self):
         lines = [f"clk_to_rwl_ps {self.clk_to_rwl_ps}", f"sae_to_dout_ps {self.sae_to_dout_ps}", f"capture_ps {self.capture_ps}"]
         if self.leak_na is not None:

@@ -22,7 +22,7 @@ def main():
         print(f"trim search failed: {error}", file=sys.stderr)
         return 1
     model.print_verdict(found)
-    print(f"sense_ratio = {parameters.sense_ps[found['code']] / parameters.slowest_ps:.4f}")
+    print(f"sense_ratio = {parameters.sense_ratio(found['code']):.4f}")
     print(f"cpu_s = {setting.cpu_seconds:.0f}")
     return 0
 

@@ -54,17 +54,13 @@ def condition(setting, vdd, temp):
     return blocks.Setting(folder, header, setting.netlist, vdd, f"{setting.corner} at {vdd} V, {temp} C")
 
 
-def first_passing(parameters):
-    """The lowest code whose sense fire clears the slowest path and the capture lead, or 8 where none does."""
-    need = parameters.slowest_ps + parameters.capture_ps
-    return next((code for code in range(blocks.CODES) if parameters.sense_ps[code] >= need), blocks.CODES)
-
-
 def judge(setting, parameters, code, vdd, temp):
-    """The march on the model at the carried code, and its sense ratio, at one condition."""
-    errors, access = model.march(setting.folder / "model.txt", code, setting.folder / "march")
-    outcome = Outcome(vdd, temp, first_passing(parameters), errors, parameters.sense_ps[code] / parameters.slowest_ps, access)
-    progress(f"{vdd} V, {temp} C: first passing code {outcome.first_pass}, {errors} bits wrong at code {code}, "
+    """The march on the model at every code, and the sense ratio at the carried code, at one condition."""
+    marches = [model.march(setting.folder / "model.txt", each, setting.folder / "march") for each in range(blocks.CODES)]
+    errors, access = marches[code]
+    first_pass = next((each for each, (wrong, _) in enumerate(marches) if wrong == 0), blocks.CODES)
+    outcome = Outcome(vdd, temp, first_pass, errors, parameters.sense_ratio(code), access)
+    progress(f"{vdd} V, {temp} C: first passing code {first_pass}, {errors} bits wrong at code {code}, "
              f"sense ratio {outcome.ratio:.3f}, model access {access:.3f} ns")
     return outcome
 

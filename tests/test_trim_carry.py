@@ -34,14 +34,16 @@ def test_condition_needs_a_temperature_line(tmp_path):
         trim_carry.condition(blocks.Setting(tmp_path, header, tmp_path / "cells.spice", 1.8, "tt"), 1.62, 0)
 
 
-def test_first_passing_code():
+def test_judge_takes_the_first_pass_from_the_model(tmp_path):
     parameters = blocks.Parameters(sense_ps={code: 100 * (code + 1) for code in range(8)}, development_ps=[250, 310, 120],
-                                   capture_ps=29)
-    assert trim_carry.first_passing(parameters) == 3
-    parameters.capture_ps = 490
-    assert trim_carry.first_passing(parameters) == 7
-    parameters.capture_ps = 491
-    assert trim_carry.first_passing(parameters) == 8
+                                   capture_ps=29, clk_to_rwl_ps=1700, sae_to_dout_ps=300)
+    (tmp_path / "model.txt").write_text(parameters.records())
+    setting = blocks.Setting(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.62, "tt")
+    outcome = trim_carry.judge(setting, parameters, 4, 1.62, 25)
+    assert (outcome.first_pass, outcome.errors, outcome.access_ns) == (3, 0, 2.5)
+    assert outcome.ratio == pytest.approx(500 / 310)
+    outcome = trim_carry.judge(setting, parameters, 2, 1.62, 25)
+    assert outcome.errors == 256 and not outcome.holds
 
 
 @pytest.mark.parametrize("errors, ratio, holds", [(0, 1.2, True), (0, 2.0, True), (0, 1.19, False), (0, 2.01, False),
