@@ -69,7 +69,7 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # The datasheet's characteristics and curves and the README's results from the last whole sign-off run, made first if there is none
-datasheet: netlists layout extract
+datasheet: layout
 	@test -f build/signoff/newel_sram/report.json || $(MAKE) corners
 	python3 -m newel.datasheet --run build/signoff/newel_sram
 	for cell in column replica; do \
@@ -101,7 +101,7 @@ column-lvs: netlists layout
 
 # The model's read access against the extracted column's, each die's from its own block runs and die run, from the
 # last whole sign-off run (made first if there is none); fails unless that run met the model agreement row
-model-check: netlists layout extract
+model-check:
 	@test -f build/signoff/newel_sram/report.json || $(MAKE) corners
 	python3 -m newel.model_check --run build/signoff/newel_sram
 

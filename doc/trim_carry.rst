@@ -1,9 +1,9 @@
 Trim carried over supply and temperature
 ========================================
 
-.. Written by newel/trim_carry.py from make trim-carry run on commit df4ffd5. Run it again rather than edit this page.
+.. Written by newel/trim_carry.py from make trim-carry run on commit 7f27275. Run it again rather than edit this page.
 
-Each process corner was trimmed on its model at 1.62 V and 25 C, the tester's condition. The kept code was then carried, unchanged, to the other supplies and temperatures, where the corner's block runs were made again on the extracted column and replica (256 read paths with fixed-seed mismatch, replica path at every code, capture lead, periphery). At each condition the march of the trim search ran on the model at the kept code, and the sense ratio is the replica's sense delay at that code over the slowest of the 256 paths. A condition holds where the march reads no bit wrong and the ratio is 1.2 to 2.0. The first passing code is the lowest code whose sense delay clears the slowest path and the capture lead.
+Each process corner was trimmed on its model at 1.62 V and 25 C, the tester's condition. The kept code was then carried, unchanged, to the other supplies and temperatures, where the corner's block runs were made again on the extracted column and replica (256 read paths with fixed-seed mismatch, replica path at every code, capture lead, periphery). At each condition the march of the trim search ran on the model at the kept code, and the sense ratio is the replica's sense delay at that code over the slowest of the 256 paths. A condition holds where the march reads no bit wrong and the ratio is 1.2 to 2.0. The first passing code is the lowest code at which the march on the model reads every bit right.
 
 .. list-table::
    :header-rows: 1

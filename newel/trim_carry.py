@@ -117,7 +117,7 @@ def record(run_folder, commit):
              "replica path at every code, capture lead, periphery). At each condition the march of the trim search ran "
              "on the model at the kept code, and the sense ratio is the replica's sense delay at that code over the "
              f"slowest of the 256 paths. A condition holds where the march reads no bit wrong and the ratio is {RATIO_LOW} to {RATIO_HIGH}. "
-             "The first passing code is the lowest code whose sense delay clears the slowest path and the capture lead.", "",
+             "The first passing code is the lowest code at which the march on the model reads every bit right.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Corner", "     - Kept code", "     - Supply (V)", "     - Temperature (C)", "     - First passing code",
              "     - Bits wrong", "     - Sense ratio", "     - Model access (ns)", "     - Holds"]
