@@ -183,7 +183,7 @@ where it was found.
 
 .. results: written by newel/datasheet.py from a signoff run; edit the script, not the table
 
-Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commit 3f5f4b5 (2026-12-27), with the column and the replica extracted from their layout (capacitance, coupling under 0.5 fF grounded), the other cells from their schematics and the trim from the model. The run's verdict: OPEN.
+Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commit 20596f0 (2026-12-27), with the column and the replica extracted from their layout (capacitance, coupling under 0.5 fF grounded), the other cells from their schematics and the trim from the model. The run's verdict: OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -393,7 +393,7 @@ Each die of the macro bench at its corner's own supply and temperature, after it
      - 1.682
      - 91.67
      - 69
-     - 1633
+     - 1699
    * - ff sample 2
      - 5
      - 2.026
@@ -402,7 +402,7 @@ Each die of the macro bench at its corner's own supply and temperature, after it
      - 1.658
      - 91.54
      - 69
-     - 1626
+     - 1674
    * - fs sample 1
      - 4
      - 3.660
@@ -411,7 +411,7 @@ Each die of the macro bench at its corner's own supply and temperature, after it
      - 1.382
      - 66.72
      - 69
-     - 1625
+     - 1791
    * - fs sample 2
      - 4
      - 3.652
@@ -420,7 +420,7 @@ Each die of the macro bench at its corner's own supply and temperature, after it
      - 1.522
      - 66.49
      - 69
-     - 1663
+     - 1769
    * - sf sample 1
      - 5
      - 3.506
@@ -429,7 +429,7 @@ Each die of the macro bench at its corner's own supply and temperature, after it
      - 1.814
      - 66.39
      - 69
-     - 1712
+     - 1778
    * - sf sample 2
      - 5
      - 3.480
@@ -438,7 +438,7 @@ Each die of the macro bench at its corner's own supply and temperature, after it
      - 1.788
      - 66.36
      - 69
-     - 1720
+     - 1765
    * - ss sample 1
      - 3
      - 4.605
@@ -447,7 +447,7 @@ Each die of the macro bench at its corner's own supply and temperature, after it
      - 1.329
      - 70.00
      - 69
-     - 1805
+     - 1849
    * - ss sample 2
      - 3
      - 4.574
@@ -456,7 +456,7 @@ Each die of the macro bench at its corner's own supply and temperature, after it
      - 1.429
      - 69.75
      - 69
-     - 1725
+     - 1841
    * - tt sample 1
      - 4
      - 2.745
@@ -465,7 +465,7 @@ Each die of the macro bench at its corner's own supply and temperature, after it
      - 1.451
      - 75.64
      - 69
-     - 1724
+     - 1797
    * - tt sample 2
      - 4
      - 2.733
@@ -474,7 +474,7 @@ Each die of the macro bench at its corner's own supply and temperature, after it
      - 1.438
      - 75.47
      - 69
-     - 1678
+     - 1756
 
 Each retention round trip (1.62 V, 0 C, vret 1.14 V, extracted column and replica): the wake-up from the start of vdda's rise until every high storage node is within 5 % of vdd, and the release of ret after that start.
 
@@ -492,25 +492,25 @@ Each retention round trip (1.62 V, 0 C, vret 1.14 V, extracted column and replic
      - 415.7
      - 575.0
      - 19
-     - 538
+     - 565
    * - fs sample 2
      - 0
      - 415.7
      - 575.0
      - 19
-     - 500
+     - 529
    * - ss sample 1
      - 0
      - 415.7
      - 575.0
      - 19
-     - 508
+     - 547
    * - ss sample 2
      - 0
      - 415.7
      - 575.0
      - 19
-     - 534
+     - 567
 
 .. end of results
 

@@ -343,6 +343,8 @@ A die took more than its budget of CPU time.
    66.0 minutes. With every die making its own block runs and the bitcell's M1 at 1.68 um, the CI run of
    commit 3f5f4b5 (machine otherwise idle) took 61.9 minutes and 369 CPU-minutes: dies of 1,625 to 1,805
    CPU-seconds (whole-macro runs of 1,380 to 1,560, 20.0 to 22.6 s a cycle) and round trips of 500 to 538.
+   The CI run of commit 20596f0, on the same circuits, took 65.5 minutes, with dies of 1,674 to 1,849
+   CPU-seconds (whole-macro runs of 1,387 to 1,592) and round trips of 529 to 567.
    Listed in signoff/pending as macro_cpu.
 
 The replica bitline ran on far past its trip.

@@ -18,15 +18,15 @@ production test by a march on the timed model.
 
 ## Results
 
-The table below is from the CI run of commit 3f5f4b5. Its verdict is OPEN because the supply current at tt is 75.6 uA,
-over the limit of 70, which stands in signoff/pending with its three recorded attempts. The run took 61.9 minutes
-and 369 CPU-minutes on 8 cores with nothing else running, over the CI budget of 60 (macro_cpu in signoff/pending).
-The commits after 3f5f4b5 change only this README, the datasheet's text, table and figures, the design notes and
-signoff/pending. `make model-check` on that run's dies gives a worst model error of 8.33 % (ss), and the datasheet
-has the electrical characteristics die by die. See doc/design_notes.rst for how each figure was reached.
+The table below is from the CI run of commit 20596f0. Its verdict is OPEN because the supply current at tt is 75.6 uA,
+over the limit of 70, which stands in signoff/pending with its three recorded attempts. The run took 65.5 minutes
+on 8 cores with nothing else running, over the CI budget of 60 (macro_cpu in signoff/pending). The commits after
+20596f0 change only this README, the datasheet's table and figures, the design notes and signoff/pending.
+`make model-check` on that run's dies gives a worst model error of 8.33 % (ss), and the datasheet has the electrical
+characteristics die by die. See doc/design_notes.rst for how each figure was reached.
 
 <!-- results: written by newel/datasheet.py from a signoff run; edit the script, not the table -->
-Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commit 3f5f4b5 (2026-12-27), with the column and the replica extracted from their layout (capacitance, coupling under 0.5 fF grounded), the other cells from their schematics and the trim from the model. The run's verdict: OPEN.
+Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commit 20596f0 (2026-12-27), with the column and the replica extracted from their layout (capacitance, coupling under 0.5 fF grounded), the other cells from their schematics and the trim from the model. The run's verdict: OPEN.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
