@@ -538,10 +538,11 @@ Layout
 ------
 
 The column and the replica are drawn by one Magic script (layout/core.tcl) and pass the kit's DRC and an
-LVS match in their own sign-off configurations. The bitcell is 4.29 by 3.025 um. The column (12.3 by
-59.0 um) stacks its 16 cells above three rows of periphery: the write driver, the output flop, and the
+LVS match in their own sign-off configurations. The bitcell is 4.29 by 2.545 um. Mirrored neighbours
+share its read and write bitline contacts and its nwell tap, and its two pull-downs share one vss contact.
+The column (12.3 by 51.3 um) stacks its 16 cells above three rows of periphery: the write driver, the output flop, and the
 precharge, park and sense devices. Its word lines run across its whole width on metal 2, so columns abut,
-and its other ports are at its bottom edge. The replica (85.9 by 81.2 um) holds its 37 cells in two
+and its other ports are at its bottom edge. The replica (85.9 by 71.1 um) holds its 37 cells in two
 columns with a dummy row at each end, the bitline load (one 20.8 by 20.8 um MIM capacitor), the precharge,
 trip and lead devices, and a row of kit cells for the trim decoder with its group word line and
 non-overlapping refresh gates, the read stop, the SAE buffer and the word line lead's last stage, joined on fixed channel tracks.

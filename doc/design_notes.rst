@@ -583,7 +583,7 @@ A bitcell redrawn with its inverters side by side widened the first code steps.
    height from 59 to 36 um and the replica's area from 3965 to 2578 um2. Its word lines carry
    2.8 to 2.9 fF a column against 2.0 to 2.8, and the replica's trip node lost 2 fF of wire, so
    the replica alone reached a step of 1.348 at ff and the macro's sense timing bench 1.39 at sf and fs even
-   with the 6 um row driver. It is not kept. Listed in signoff/pending as bitcell_sharing.
+   with the 6 um row driver. It is not kept, and the cell below keeps its inverters stacked.
 
 The extracted macro draws 94 uA at typical.
    The dies on the extracted column and replica drew 93 to 96 uA at tt against the specification's 70 uA,
@@ -597,15 +597,33 @@ The extracted macro draws 94 uA at typical.
 
 The column is as wide as its kit flops.
    The write driver's dfxbp_1 and nor2_2 with their taps make the column 11.96 um wide, against the bitcell's
-   3.45 um, so 16 columns span 191 um where their cells need 55 um. Each column runs its word lines across
+   4.29 um, so 16 columns span 191 um where their cells need 69 um. Each column runs its word lines across
    its whole width, so that columns abut. Placing the flops of neighbouring columns in staggered rows would
    bring the pitch down, and is not done yet.
 
-The bitcell shares only its bitline contact rows.
-   The cell is drawn with its two inverters stacked, 3.45 by 3.025 um, and mirrored rows share the read and
-   write bitline contacts. The vss and supply contacts are not shared, because the replica cell takes
-   M2's source on vdd and the dummy cell its supply on vss, and a shared supply row would fix the dummy's
-   orientation in a replica column of odd height. Listed in signoff/pending as bitcell_sharing.
+The bitcell shared only its bitline contact rows.
+   The first drawn cell, 4.29 by 3.025 um with its two inverters stacked, shared its read and write bitline
+   contacts with its mirrored neighbours and nothing else. M1 and M2 each had a vss contact of their own
+   with a diffusion break between them, and the nwell tap sat above the pfets. The cell is now 4.29 by
+   2.545 um. M2 stands on M1's vss contacts, so the nfet column is one diffusion from rbl to wbl, and the
+   nwell tap straddles the wbl row, where one tap serves two cells. In a single diffusion column the two
+   ends of the chain are the bitlines, so they take the rows that the neighbours share, which halves their
+   junctions. vss is therefore shared by the cell's two pull-downs rather than with a neighbour, and each
+   cell keeps its own substrate tap beside its word line contacts.
+
+   The replica cell shares the drawing, so its M2 now sits on M1's vss too. Its QB is tied to vdd, and with
+   Q on M2's gate the refresh, which pulls X low, would short vdd to vss through M2 while Q is high. The
+   replica cell's M2 and M4 gates are therefore tied to vss, in the schematic and the layout. The dummy
+   cell, whose every node but rbl is on vss, keeps its circuit.
+
+   The column is 51.3 um tall (was 59.0) and the replica 71.1 um (was 81.2). The column's read bitline
+   carries 16 fF of wire (was 18), and the replica's group and refresh lines 0.2 to 1.8 fF less each
+   (make extract). Both drawn configurations pass DRC and LVS, the column's read row gives 0.424 ns at
+   worst (signoff run signoff/column.toml, tt, ss and ff) and the replica alone gives code steps of 1.211
+   to 1.287 (signoff run signoff/replica.toml). The sense timing bench gives 1.2136 (fs) to 1.3388 (sf)
+   at the five corners (hand runs of signoff sim, extracted column and replica). The tt dies (hand run of signoff sim macro at tt, both samples) kept code 4 and read every word right
+   at sense ratios of 1.315 and 1.456, with read access 2.72 and 2.74 ns, the model within 7.6 %, code 0
+   reading 16 bits wrong and code 7 none, and drew 74.18 and 74.28 uA (was 75.47 and 75.64).
 
 Crossings
 ---------

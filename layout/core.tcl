@@ -7,10 +7,13 @@ snap internal
 # Inverter 2 pull-up (M4) channel length, um
 set m4_length 0.25
 
-# Bitcell pitch, um; cells stack mirrored, sharing the rbl row at y = 0 and the wbl row at the top
+# Bitcell pitch, um; cells stack mirrored, sharing the rbl row at y = 0 and the wbl and nwell tap row at the top
 set cell_width 4.29
-set cell_height 3.025
+set cell_height 2.545
 set kit sky130_fd_sc_hd
+
+# Word line heights in the cell
+set word_line_y {rwl 0.26 lcl 1.765 wwl 2.29}
 
 proc rect {layer x1 y1 x2 y2} {
     box values {*}[lmap v [list $x1 $y1 $x2 $y2] {expr {round($v * 200)}}]
@@ -43,29 +46,33 @@ proc word_line_contact {y} {
     rect m1 0.075 [expr {$y - 0.13}] 0.395 [expr {$y + 0.13}]
 }
 
-# Run a word line on metal 2 across the whole cell
-proc word_line {name y} {
-    global cell_width
-    cut via1 0.235 $y 0.26
-    rect m2 0 [expr {$y - 0.13}] $cell_width [expr {$y + 0.13}]
-    pin $name m2 [expr {$cell_width - 0.3}] [expr {$y - 0.13}] $cell_width [expr {$y + 0.13}]
+# Run the word lines on metal 2 across the whole cell
+proc word_lines {} {
+    global cell_width word_line_y
+    dict for {name y} $word_line_y {
+        cut via1 0.235 $y 0.26
+        rect m2 0 [expr {$y - 0.13}] $cell_width [expr {$y + 0.13}]
+        pin $name m2 [expr {$cell_width - 0.3}] [expr {$y - 0.13}] $cell_width [expr {$y + 0.13}]
+    }
 }
 
 # Draw the devices and the wiring that every variant shares
 proc cell_devices {} {
-    global m4_length
+    global m4_length cell_height word_line_y
+    set top $cell_height
 
-    # Draw the nfet column, bottom to top: M7 M1, then M2 M5 M6.
+    # Draw the nfet column, bottom to top: M7 M1, then M2 M5 M6 on M1's vss contacts.
     # M1 is 1.68 wide, so its drain steps down past M7's diffusion to hold two more contacts.
-    rects ndiff {0.95 -0.145 1.37 0.365  0.95 0.365 2.63 1.05  1.64 0.265 2.63 0.365  0.95 1.32 1.37 2.395  0.95 2.395 1.79 3.17}
+    rects ndiff {0.95 -0.145 1.37 0.365  0.95 0.365 2.63 1.05  1.64 0.265 2.63 0.365  0.95 1.05 1.37 1.915}
+    rect ndiff 0.95 1.915 1.79 [expr {$top + 0.145}]
 
-    # Draw the pfet column, M3 then M4
+    # Draw the pfet column, M3 then M4, and the nwell tap on the shared top row
     rects pdiff {3.23 0.155 3.65 1.015  3.23 1.015 4.07 2.14}
-    rect nwell 3.05 -0.025 4.25 3.05
+    rect ntap 3.23 2.41 3.65 [expr {2 * $top - 2.41}]
+    rect nwell 3.05 -0.025 4.25 [expr {2 * $top - 2.23}]
 
-    # Tap the wells
-    rect ptap 0.10 1.05 0.44 1.65
-    rect ntap 3.23 2.45 3.65 2.85
+    # Tap the substrate
+    rect ptap 0.065 1.06 0.475 1.445
 
     # Draw the rwl gate (M7)
     rects poly {0.07 0.14 1.50 0.29  0.07 0.125 0.40 0.395}
@@ -73,86 +80,94 @@ proc cell_devices {} {
     # Draw the X gate (M1 and the long M3)
     rects poly {0.51 0.615 2.74 0.765  0.51 0.605 0.84 0.875  2.74 0.44 3.78 0.94}
 
-    # Draw the Q gate (M2 and M4)
+    # Draw the Q gate (M2 and M4), clear of the long M3 gate
     set half [expr {$m4_length / 2.0}]
-    rects poly {0.82 1.605 2.74 1.755  2.74 1.50 3.07 1.77}
+    rects poly {0.82 1.125 2.53 1.275  2.30 1.125 2.53 1.30  2.53 1.15 3.07 1.30  2.74 1.15 3.07 1.77}
     rect poly 2.94 [expr {1.68 - $half}] 4.20 [expr {1.68 + $half}]
 
     # Draw the lcl gate (M5, low threshold) and the wwl gate (M6)
-    rects poly {0.07 2.17 1.50 2.32  0.07 2.11 0.40 2.38}
-    rect nfetlvt 0.95 2.17 1.37 2.32
-    rects poly {0.07 2.735 1.92 2.885  0.07 2.635 0.40 2.905}
+    rects poly {0.07 1.69 1.50 1.84  0.07 1.63 0.40 1.90}
+    rect nfetlvt 0.95 1.69 1.37 1.84
+    rects poly {0.07 2.255 1.92 2.405  0.07 2.155 0.40 2.425}
 
     # Cut the diffusion and poly contacts
-    foreach y {0 0.43 0.905 1.465 1.995 2.46 3.025} { cut ndc 1.16 $y }
+    foreach y [list 0 0.43 0.905 1.515 1.98 $top] { cut ndc 1.16 $y }
     foreach x {1.84 2.18} { cut ndc $x 0.43 }
     foreach x {1.50 1.84 2.18} { cut ndc $x 0.905 }
     foreach y {0.30 1.08 1.995} { cut pdc 3.44 $y }
-    cut psc 0.27 1.35
-    cut nsc 3.44 2.65
+    cut psc 0.27 1.25
+    cut nsc 3.44 $top
     cut pc 0.675 0.74
     cut pc 2.905 1.635
 
-    # Join Q's drains to the M2/M4 gate through the gap
-    rects li {0.995 0.345 3.525 0.515  3.355 0.135 3.525 0.515  2.82 0.345 2.99 1.72  2.74 1.55 3.07 1.72}
+    # Join Q's drains
+    rects li {0.995 0.345 3.525 0.515  3.355 0.135 3.525 0.515}
 
-    # Join QB
-    rect li 0.995 1.91 3.605 2.08
+    # Join QB around the Q gate contact
+    rects li {0.995 1.43 2.50 1.60  2.33 1.43 2.50 2.08  2.33 1.91 3.605 2.08}
 
     # Take X from M5 and M6 down the left side to the M1/M3 gate
-    rects li {0.59 2.375 1.325 2.545  0.59 0.575 0.76 2.545}
+    rects li {0.59 1.895 1.325 2.065  0.59 0.575 0.76 2.065}
 
     # Pad the sources, taps and shared bitline rows
-    rects li {1.075 0.74 1.245 1.07  1.075 0.82 2.345 0.99  1.075 1.30 1.245 1.63  3.355 0.915 3.525 1.245}
-    rects li {0.185 1.185 0.355 1.515  3.355 2.485 3.525 2.815  0.995 -0.085 1.695 0.085}
-    rect li 0.995 2.94 1.325 3.11
-    foreach y {0.26 2.245 2.77} { word_line_contact $y }
+    rects li {1.075 0.74 1.245 1.07  1.075 0.82 2.345 0.99  3.355 0.915 3.525 1.245}
+    rects li {0.185 1.085 0.355 1.415  0.995 -0.085 1.695 0.085}
+    rect li 3.355 [expr {$top - 0.165}] 3.525 [expr {$top + 0.165}]
+    rect li 0.995 [expr {$top - 0.085}] 1.325 [expr {$top + 0.085}]
+    foreach y [dict values $word_line_y] { word_line_contact $y }
 
     # Run vss, rbl and the cell supply on metal 1
-    rects m1 {1.045 -0.145 1.275 3.17  1.415 -0.145 1.645 3.17  3.325 -0.145 3.555 3.17}
+    foreach x {1.045 1.415 3.325} {
+        rect m1 $x -0.145 [expr {$x + 0.23}] [expr {$top + 0.145}]
+    }
     cut mcon 1.16 0.905
     cut mcon 1.53 0
-    cut mcon 3.44 2.65
-    cut mcon 0.27 1.35
-    rect m1 0.125 1.235 1.275 1.465
+    cut mcon 3.44 $top
+    cut mcon 0.27 1.25
+    rect m1 0.125 1.135 1.275 1.365
 }
 
-# Data cell: ports wbl rbl wwl rwl lcl vdda vss, pitch 4.29 x 3.025 um
-proc draw_bitcell {} {
-    cell_devices
+# Join the Q gate to Q
+proc q_gate_to_q {} {
+    rects li {2.82 0.345 2.99 1.72  2.74 1.55 3.07 1.72}
+}
 
-    # Tie M2's source and the supply
-    cut mcon 1.16 1.465
+# Data cell: ports wbl rbl wwl rwl lcl vdda vss, pitch 4.29 x 2.545 um
+proc draw_bitcell {} {
+    global cell_height
+    cell_devices
+    q_gate_to_q
+
+    # Tie the supply
     cut mcon 3.44 1.08
 
     # Add the write bitline
-    rect li 0.995 2.94 2.065 3.11
-    cut mcon 1.90 3.025
-    rect m1 1.785 -0.145 2.015 3.17
+    rect li 0.995 [expr {$cell_height - 0.085}] 2.065 [expr {$cell_height + 0.085}]
+    cut mcon 1.90 $cell_height
+    rect m1 1.785 -0.145 2.015 [expr {$cell_height + 0.145}]
 
-    word_line rwl 0.26
-    word_line lcl 2.245
-    word_line wwl 2.77
+    word_lines
     pin wbl m1 1.785 1.2 2.015 1.5
     pin rbl m1 1.415 1.2 1.645 1.5
     pin vss m1 1.045 1.6 1.275 1.9
     pin vdda m1 3.325 1.2 3.555 1.5
 }
 
-# Replica cell: ports rbl rwl wwl lcl vdd vss, with QB and M2 on vdd and M6's drain on vss
+# Replica cell: ports rbl rwl wwl lcl vdd vss, with QB on vdd, the Q gate on vss and M6's drain on vss.
+# M2 shares M1's vss contact, so its gate is held low; with Q on it, the refresh would short QB to vss.
 proc draw_replica_cell {} {
+    global cell_height
     cell_devices
 
-    # Tie QB and M2 to vdd
-    rects li {1.075 1.30 1.245 2.08  3.355 0.915 3.525 2.08}
+    # Tie QB to vdd and the Q gate to vss
+    rect li 3.355 0.915 3.525 2.08
     cut mcon 3.44 1.08
+    rects li {2.175 0.82 2.99 0.99  2.82 0.82 2.99 1.72  2.74 1.55 3.07 1.72}
 
     # Tie the write bitline contact to vss
-    cut mcon 1.16 3.025
+    cut mcon 1.16 $cell_height
 
-    word_line rwl 0.26
-    word_line lcl 2.245
-    word_line wwl 2.77
+    word_lines
     pin rbl m1 1.415 1.2 1.645 1.5
     pin vss m1 1.045 1.6 1.275 1.9
     pin vdd m1 3.325 1.2 3.555 1.5
@@ -161,15 +176,16 @@ proc draw_replica_cell {} {
 # Dummy cell: ports rbl vdd vss. Every terminal but M7's drain is on vss, so it loads rbl as an unselected
 # cell does. Its nwell tap stays on vdd, because the well runs on into the neighbouring replica cell.
 proc draw_dummy_cell {} {
+    global cell_height word_line_y
     cell_devices
+    q_gate_to_q
 
     # Tie Q, QB, X and the inverter supply to vss
-    rects li {1.075 0.345 1.245 2.08  3.355 0.915 3.525 2.08  0.185 1.27 0.76 1.44}
-    cut mcon 1.16 1.465
-    cut mcon 1.16 3.025
+    rects li {1.075 0.345 1.245 1.60  3.355 0.915 3.525 2.08  0.185 1.165 0.76 1.335}
+    cut mcon 1.16 $cell_height
 
     # Strap the word line gates to vss
-    rect m1 0.075 0.13 0.395 2.90
+    rect m1 0.075 0.13 0.395 [expr {[dict get $word_line_y wwl] + 0.13}]
 
     pin rbl m1 1.415 1.2 1.645 1.5
     pin vss m1 1.045 1.6 1.275 1.9
@@ -254,7 +270,7 @@ proc place {cell x y {orientation ""}} {
 
 # Column: three rows of periphery (write driver, output flop, precharge and sense) below 16 bitcells
 proc draw_column {} {
-    global cell_width cell_height kit
+    global cell_width cell_height kit word_line_y
 
     # Start the cells 1.3 um above the sense row's nwell (vdd), apart from their own (vdda)
     set base 10.1
@@ -377,13 +393,13 @@ proc draw_column {} {
         if {$row % 2} {
             set origin [expr {$base + ($row + 1) * $cell_height}]
             place bitcell 0 $origin v
-            set lines [list rwl [expr {$origin - 0.26}] lcl [expr {$origin - 2.245}] wwl [expr {$origin - 2.77}]]
+            set lines [lmap {name y} $word_line_y {list $name [expr {$origin - $y}]}]
         } else {
             set origin [expr {$base + $row * $cell_height}]
             place bitcell 0 $origin
-            set lines [list rwl [expr {$origin + 0.26}] lcl [expr {$origin + 2.245}] wwl [expr {$origin + 2.77}]]
+            set lines [lmap {name y} $word_line_y {list $name [expr {$origin + $y}]}]
         }
-        foreach {name y} $lines {
+        foreach {name y} [concat {*}$lines] {
             rect m2 $cell_width [expr {$y - 0.13}] $column_width [expr {$y + 0.13}]
             pin $name$row m2 0 [expr {$y - 0.13}] 0.3 [expr {$y + 0.13}]
             box values {*}[lmap v [list [expr {$column_width - 0.3}] [expr {$y - 0.13}] $column_width [expr {$y + 0.13}]] {expr {round($v * 200)}}]
@@ -530,7 +546,7 @@ proc replica_column {x groups} {
             place $cell $cell_x $y
         }
         if {$group eq "dummy"} continue
-        foreach {line offset} [list g[lsearch $::group_of_output $group] 0.26 w$group 2.77 l$group 2.245] {
+        foreach {line offset} [list g[lsearch $::group_of_output $group] [dict get $::word_line_y rwl] w$group [dict get $::word_line_y wwl] l$group [dict get $::word_line_y lcl]] {
             set line_y [expr {$y + ($row % 2 ? $cell_height - $offset : $offset)}]
             set line_x [dict get $lines $line]
             via2 $line_x $line_y

@@ -64,7 +64,7 @@ def reduce_netlist(text, floor=COUPLING_FLOOR, supplies=SUPPLIES, ground=GROUND)
 # Wire of the extracted column that the block decks stand in for, fF: the read bitline, each word line over
 # 16 columns and 2 fF from its row driver, and each control line over 16 columns and 12 fF at the top level.
 # Typed from make extract on the drawn column; the tests hold them to the extraction at hand within 5 %.
-COLUMN_WIRE_FF = {"rbl": 18, "rwl": 35, "wwl": 46, "lcl": 36, "sae": 31, "clk": 25, "pre_b": 32, "park": 44}
+COLUMN_WIRE_FF = {"rbl": 16, "rwl": 35, "wwl": 46, "lcl": 36, "sae": 31, "clk": 25, "pre_b": 32, "park": 44}
 ROW_DRIVER_SPAN_FF = 2
 TOP_LEVEL_FF = 12
 

@@ -39,7 +39,7 @@ clcl lcl 0 44f
 xcell wbl rbl wwl rwl lcl vdda 0 bitcell
 xpre pre_b park rbl vdd 0 precharge
 xsense rbl sae dout vdd 0 sense_stage
-crbl rbl 0 23f
+crbl rbl 0 21f
 xnext dout 0 0 vbench vbench next sky130_fd_sc_hd__buf_1
 cdout dout 0 10f
 .nodeset v(xcell.x)=0 v(xcell.q)={vdd} v(xcell.qb)=0

@@ -121,97 +121,97 @@ xdata_drive_odd data_odd 0 0 vbench vbench wbl_odd sky130_fd_sc_hd__buf_4
 xcell0 wbl_even rbl0 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre0 pre_b park rbl0 vdd 0 precharge
 xsense0 rbl0 sae dout0 vdd 0 sense_stage
-crbl0 rbl0 0 23f
+crbl0 rbl0 0 21f
 xnext0 dout0 0 0 vbench vbench next0 sky130_fd_sc_hd__buf_1
 cdout0 dout0 0 10f
 xcell1 wbl_odd rbl1 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre1 pre_b park rbl1 vdd 0 precharge
 xsense1 rbl1 sae dout1 vdd 0 sense_stage
-crbl1 rbl1 0 23f
+crbl1 rbl1 0 21f
 xnext1 dout1 0 0 vbench vbench next1 sky130_fd_sc_hd__buf_1
 cdout1 dout1 0 10f
 xcell2 wbl_even rbl2 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre2 pre_b park rbl2 vdd 0 precharge
 xsense2 rbl2 sae dout2 vdd 0 sense_stage
-crbl2 rbl2 0 23f
+crbl2 rbl2 0 21f
 xnext2 dout2 0 0 vbench vbench next2 sky130_fd_sc_hd__buf_1
 cdout2 dout2 0 10f
 xcell3 wbl_odd rbl3 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre3 pre_b park rbl3 vdd 0 precharge
 xsense3 rbl3 sae dout3 vdd 0 sense_stage
-crbl3 rbl3 0 23f
+crbl3 rbl3 0 21f
 xnext3 dout3 0 0 vbench vbench next3 sky130_fd_sc_hd__buf_1
 cdout3 dout3 0 10f
 xcell4 wbl_even rbl4 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre4 pre_b park rbl4 vdd 0 precharge
 xsense4 rbl4 sae dout4 vdd 0 sense_stage
-crbl4 rbl4 0 23f
+crbl4 rbl4 0 21f
 xnext4 dout4 0 0 vbench vbench next4 sky130_fd_sc_hd__buf_1
 cdout4 dout4 0 10f
 xcell5 wbl_odd rbl5 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre5 pre_b park rbl5 vdd 0 precharge
 xsense5 rbl5 sae dout5 vdd 0 sense_stage
-crbl5 rbl5 0 23f
+crbl5 rbl5 0 21f
 xnext5 dout5 0 0 vbench vbench next5 sky130_fd_sc_hd__buf_1
 cdout5 dout5 0 10f
 xcell6 wbl_even rbl6 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre6 pre_b park rbl6 vdd 0 precharge
 xsense6 rbl6 sae dout6 vdd 0 sense_stage
-crbl6 rbl6 0 23f
+crbl6 rbl6 0 21f
 xnext6 dout6 0 0 vbench vbench next6 sky130_fd_sc_hd__buf_1
 cdout6 dout6 0 10f
 xcell7 wbl_odd rbl7 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre7 pre_b park rbl7 vdd 0 precharge
 xsense7 rbl7 sae dout7 vdd 0 sense_stage
-crbl7 rbl7 0 23f
+crbl7 rbl7 0 21f
 xnext7 dout7 0 0 vbench vbench next7 sky130_fd_sc_hd__buf_1
 cdout7 dout7 0 10f
 xcell8 wbl_even rbl8 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre8 pre_b park rbl8 vdd 0 precharge
 xsense8 rbl8 sae dout8 vdd 0 sense_stage
-crbl8 rbl8 0 23f
+crbl8 rbl8 0 21f
 xnext8 dout8 0 0 vbench vbench next8 sky130_fd_sc_hd__buf_1
 cdout8 dout8 0 10f
 xcell9 wbl_odd rbl9 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre9 pre_b park rbl9 vdd 0 precharge
 xsense9 rbl9 sae dout9 vdd 0 sense_stage
-crbl9 rbl9 0 23f
+crbl9 rbl9 0 21f
 xnext9 dout9 0 0 vbench vbench next9 sky130_fd_sc_hd__buf_1
 cdout9 dout9 0 10f
 xcell10 wbl_even rbl10 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre10 pre_b park rbl10 vdd 0 precharge
 xsense10 rbl10 sae dout10 vdd 0 sense_stage
-crbl10 rbl10 0 23f
+crbl10 rbl10 0 21f
 xnext10 dout10 0 0 vbench vbench next10 sky130_fd_sc_hd__buf_1
 cdout10 dout10 0 10f
 xcell11 wbl_odd rbl11 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre11 pre_b park rbl11 vdd 0 precharge
 xsense11 rbl11 sae dout11 vdd 0 sense_stage
-crbl11 rbl11 0 23f
+crbl11 rbl11 0 21f
 xnext11 dout11 0 0 vbench vbench next11 sky130_fd_sc_hd__buf_1
 cdout11 dout11 0 10f
 xcell12 wbl_even rbl12 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre12 pre_b park rbl12 vdd 0 precharge
 xsense12 rbl12 sae dout12 vdd 0 sense_stage
-crbl12 rbl12 0 23f
+crbl12 rbl12 0 21f
 xnext12 dout12 0 0 vbench vbench next12 sky130_fd_sc_hd__buf_1
 cdout12 dout12 0 10f
 xcell13 wbl_odd rbl13 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre13 pre_b park rbl13 vdd 0 precharge
 xsense13 rbl13 sae dout13 vdd 0 sense_stage
-crbl13 rbl13 0 23f
+crbl13 rbl13 0 21f
 xnext13 dout13 0 0 vbench vbench next13 sky130_fd_sc_hd__buf_1
 cdout13 dout13 0 10f
 xcell14 wbl_even rbl14 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre14 pre_b park rbl14 vdd 0 precharge
 xsense14 rbl14 sae dout14 vdd 0 sense_stage
-crbl14 rbl14 0 23f
+crbl14 rbl14 0 21f
 xnext14 dout14 0 0 vbench vbench next14 sky130_fd_sc_hd__buf_1
 cdout14 dout14 0 10f
 xcell15 wbl_odd rbl15 wwl5 rwl5 lcl5 vdda 0 bitcell
 xpre15 pre_b park rbl15 vdd 0 precharge
 xsense15 rbl15 sae dout15 vdd 0 sense_stage
-crbl15 rbl15 0 23f
+crbl15 rbl15 0 21f
 xnext15 dout15 0 0 vbench vbench next15 sky130_fd_sc_hd__buf_1
 cdout15 dout15 0 10f
 

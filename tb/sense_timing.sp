@@ -168,22 +168,22 @@ xsense15 rbl15 sae dout15 vdd 0 sense_stage
 
 * read bitline wire of the extracted column
 * The idle cells of each column are left out, since this bench judges timing alone.
-crbl0 rbl0 0 18f
-crbl1 rbl1 0 18f
-crbl2 rbl2 0 18f
-crbl3 rbl3 0 18f
-crbl4 rbl4 0 18f
-crbl5 rbl5 0 18f
-crbl6 rbl6 0 18f
-crbl7 rbl7 0 18f
-crbl8 rbl8 0 18f
-crbl9 rbl9 0 18f
-crbl10 rbl10 0 18f
-crbl11 rbl11 0 18f
-crbl12 rbl12 0 18f
-crbl13 rbl13 0 18f
-crbl14 rbl14 0 18f
-crbl15 rbl15 0 18f
+crbl0 rbl0 0 16f
+crbl1 rbl1 0 16f
+crbl2 rbl2 0 16f
+crbl3 rbl3 0 16f
+crbl4 rbl4 0 16f
+crbl5 rbl5 0 16f
+crbl6 rbl6 0 16f
+crbl7 rbl7 0 16f
+crbl8 rbl8 0 16f
+crbl9 rbl9 0 16f
+crbl10 rbl10 0 16f
+crbl11 rbl11 0 16f
+crbl12 rbl12 0 16f
+crbl13 rbl13 0 16f
+crbl14 rbl14 0 16f
+crbl15 rbl15 0 16f
 
 * dout loads, a kit buffer and 10 fF of wire each
 xnext0 dout0 0 0 vbench vbench next0 sky130_fd_sc_hd__buf_1

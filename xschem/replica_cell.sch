@@ -10,7 +10,7 @@ C {devices/ipin.sym} -300 -140 0 0 {name=p3 lab=wwl}
 C {devices/ipin.sym} -300 -110 0 0 {name=p4 lab=lcl}
 C {devices/iopin.sym} -300 -80 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -300 -50 0 0 {name=p6 lab=vss}
-T {Bitcell devices and sizes with QB held at vdd, so Q reads as a stored 1 with X where the loop device leaves it} -300 -280 0 0 0.25 0.25 {}
+T {Bitcell devices and sizes with QB held at vdd, so Q reads as a stored 1 with X where the loop device leaves it, and the Q gate held low} -300 -280 0 0 0.25 0.25 {}
 T {inverter 1 (X to Q)} -20 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M3 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
@@ -27,16 +27,16 @@ T {M1 as in the bitcell, sets the replica read current} 60 190 0 0 0.2 0.2 {}
 T {inverter 2 held at vdd} 480 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M4 W=0.84 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l9 lab=vdd}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l10 lab=q}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l10 lab=vss}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l12 lab=vdd}
-T {M4 as in the bitcell, gate load on Q} 560 -10 0 0 0.2 0.2 {}
+T {M4 as in the bitcell, gate held low with M2's} 560 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 170 0 1 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 480 200 0 0 {name=l14 lab=q}
-C {devices/lab_pin.sym} 520 230 0 1 {name=l15 lab=vdd}
+C {devices/lab_pin.sym} 480 200 0 0 {name=l14 lab=vss}
+C {devices/lab_pin.sym} 520 230 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l16 lab=vss}
-T {M2 as in the bitcell, source on vdd so Q high draws no crowbar current} 560 190 0 0 0.2 0.2 {}
+T {M2 as in the bitcell on M1's vss contact, gate held low so Q high during a refresh draws no crowbar current} 560 190 0 0 0.2 0.2 {}
 T {loop and access devices} 980 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=M5 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l17 lab=x}
