@@ -168,9 +168,9 @@ included, are in the page "Trim carried over supply and temperature".
 In the run of ``make trim-carry`` that the page records (model, with block runs on the extracted column and
 replica at each condition, commit named on the page), the trim kept codes 4 (tt and fs), 3 (ss) and 5 (ff and sf), and every
 condition held. The march read every bit right at the kept code, and the model's sense ratio stayed
-between 1.307 (ss, 1.98 V, 70 C) and 1.798 (sf, 1.98 V, 0 C). At tt and 70 C, and at ss with 1.98 V or
-70 C, the kept code is also the first passing code there, so the spare code that the search keeps above
-the first pass at test is used up at those conditions, although the march still passes.
+between 1.355 (ss, 1.62 V, 70 C) and 1.859 (sf, 1.98 V, 0 C). At ss with 1.98 V and 70 C together, the
+kept code is also the first passing code there, so the spare code that the search keeps above the first
+pass at test is used up at that condition, although the march still passes.
 
 Electrical characteristics
 --------------------------

@@ -1,7 +1,7 @@
 Trim carried over supply and temperature
 ========================================
 
-.. Written by newel/trim_carry.py from make trim-carry run on commit 7f27275. Run it again rather than edit this page.
+.. Written by newel/trim_carry.py from make trim-carry run on commit 5cf6005. Run it again rather than edit this page.
 
 Each process corner was trimmed on its model at 1.62 V and 25 C, the tester's condition. The kept code was then carried, unchanged, to the other supplies and temperatures, where the corner's block runs were made again on the extracted column and replica (256 read paths with fixed-seed mismatch, replica path at every code, capture lead, periphery). At each condition the march of the trim search ran on the model at the kept code, and the sense ratio is the replica's sense delay at that code over the slowest of the 256 paths. A condition holds where the march reads no bit wrong and the ratio is 1.2 to 2.0. The first passing code is the lowest code at which the march on the model reads every bit right.
 
@@ -23,8 +23,8 @@ Each process corner was trimmed on its model at 1.62 V and 25 C, the tester's co
      - 25
      - 3
      - 0
-     - 1.388
-     - 3.186
+     - 1.435
+     - 3.180
      - yes
    * - tt
      - 
@@ -32,242 +32,242 @@ Each process corner was trimmed on its model at 1.62 V and 25 C, the tester's co
      - 25
      - 3
      - 0
-     - 1.416
-     - 2.149
+     - 1.463
+     - 2.144
      - yes
    * - tt
      - 
      - 1.62
      - 0
-     - 3
-     - 0
-     - 1.409
-     - 3.250
-     - yes
-   * - tt
-     - 
-     - 1.62
-     - 70
-     - 4
-     - 0
-     - 1.363
-     - 3.100
-     - yes
-   * - tt
-     - 
-     - 1.98
-     - 0
-     - 3
-     - 0
-     - 1.430
-     - 2.142
-     - yes
-   * - tt
-     - 
-     - 1.98
-     - 70
-     - 4
-     - 0
-     - 1.402
-     - 2.167
-     - yes
-   * - ss
-     - 3
-     - 1.62
-     - 25
-     - 2
-     - 0
-     - 1.348
-     - 4.106
-     - yes
-   * - ss
-     - 
-     - 1.98
-     - 25
-     - 3
-     - 0
-     - 1.323
-     - 2.609
-     - yes
-   * - ss
-     - 
-     - 1.62
-     - 0
-     - 2
-     - 0
-     - 1.368
-     - 4.221
-     - yes
-   * - ss
-     - 
-     - 1.62
-     - 70
-     - 3
-     - 0
-     - 1.309
-     - 3.958
-     - yes
-   * - ss
-     - 
-     - 1.98
-     - 0
-     - 3
-     - 0
-     - 1.328
-     - 2.590
-     - yes
-   * - ss
-     - 
-     - 1.98
-     - 70
-     - 3
-     - 0
-     - 1.307
-     - 2.634
-     - yes
-   * - ff
-     - 5
-     - 1.62
-     - 25
-     - 4
-     - 0
-     - 1.510
-     - 2.605
-     - yes
-   * - ff
-     - 
-     - 1.98
-     - 25
-     - 4
-     - 0
-     - 1.572
-     - 1.857
-     - yes
-   * - ff
-     - 
-     - 1.62
-     - 0
-     - 4
-     - 0
-     - 1.515
-     - 2.632
-     - yes
-   * - ff
-     - 
-     - 1.62
-     - 70
-     - 4
-     - 0
-     - 1.493
-     - 2.576
-     - yes
-   * - ff
-     - 
-     - 1.98
-     - 0
-     - 4
-     - 0
-     - 1.583
-     - 1.842
-     - yes
-   * - ff
-     - 
-     - 1.98
-     - 70
-     - 4
-     - 0
-     - 1.573
-     - 1.894
-     - yes
-   * - sf
-     - 5
-     - 1.62
-     - 25
-     - 4
-     - 0
-     - 1.695
-     - 3.386
-     - yes
-   * - sf
-     - 
-     - 1.98
-     - 25
-     - 3
-     - 0
-     - 1.782
-     - 2.265
-     - yes
-   * - sf
-     - 
-     - 1.62
-     - 0
-     - 4
-     - 0
-     - 1.710
-     - 3.499
-     - yes
-   * - sf
-     - 
-     - 1.62
-     - 70
-     - 4
-     - 0
-     - 1.677
-     - 3.230
-     - yes
-   * - sf
-     - 
-     - 1.98
-     - 0
-     - 3
-     - 0
-     - 1.798
-     - 2.275
-     - yes
-   * - sf
-     - 
-     - 1.98
-     - 70
-     - 4
-     - 0
-     - 1.760
-     - 2.256
-     - yes
-   * - fs
-     - 4
-     - 1.62
-     - 25
-     - 3
-     - 0
-     - 1.514
-     - 3.291
-     - yes
-   * - fs
-     - 
-     - 1.98
-     - 25
-     - 3
-     - 0
-     - 1.439
-     - 2.156
-     - yes
-   * - fs
-     - 
-     - 1.62
-     - 0
-     - 3
-     - 0
-     - 1.515
-     - 3.402
-     - yes
-   * - fs
-     - 
-     - 1.62
-     - 70
      - 3
      - 0
      - 1.451
-     - 3.198
+     - 3.242
+     - yes
+   * - tt
+     - 
+     - 1.62
+     - 70
+     - 3
+     - 0
+     - 1.410
+     - 3.093
+     - yes
+   * - tt
+     - 
+     - 1.98
+     - 0
+     - 3
+     - 0
+     - 1.478
+     - 2.137
+     - yes
+   * - tt
+     - 
+     - 1.98
+     - 70
+     - 3
+     - 0
+     - 1.447
+     - 2.162
+     - yes
+   * - ss
+     - 3
+     - 1.62
+     - 25
+     - 2
+     - 0
+     - 1.399
+     - 4.098
+     - yes
+   * - ss
+     - 
+     - 1.98
+     - 25
+     - 2
+     - 0
+     - 1.372
+     - 2.604
+     - yes
+   * - ss
+     - 
+     - 1.62
+     - 0
+     - 2
+     - 0
+     - 1.417
+     - 4.210
+     - yes
+   * - ss
+     - 
+     - 1.62
+     - 70
+     - 2
+     - 0
+     - 1.355
+     - 3.951
+     - yes
+   * - ss
+     - 
+     - 1.98
+     - 0
+     - 2
+     - 0
+     - 1.381
+     - 2.587
+     - yes
+   * - ss
+     - 
+     - 1.98
+     - 70
+     - 3
+     - 0
+     - 1.360
+     - 2.631
+     - yes
+   * - ff
+     - 5
+     - 1.62
+     - 25
+     - 4
+     - 0
+     - 1.549
+     - 2.599
+     - yes
+   * - ff
+     - 
+     - 1.98
+     - 25
+     - 4
+     - 0
+     - 1.624
+     - 1.852
+     - yes
+   * - ff
+     - 
+     - 1.62
+     - 0
+     - 4
+     - 0
+     - 1.560
+     - 2.625
+     - yes
+   * - ff
+     - 
+     - 1.62
+     - 70
+     - 4
+     - 0
+     - 1.536
+     - 2.569
+     - yes
+   * - ff
+     - 
+     - 1.98
+     - 0
+     - 4
+     - 0
+     - 1.624
+     - 1.836
+     - yes
+   * - ff
+     - 
+     - 1.98
+     - 70
+     - 4
+     - 0
+     - 1.624
+     - 1.889
+     - yes
+   * - sf
+     - 5
+     - 1.62
+     - 25
+     - 4
+     - 0
+     - 1.751
+     - 3.378
+     - yes
+   * - sf
+     - 
+     - 1.98
+     - 25
+     - 3
+     - 0
+     - 1.841
+     - 2.259
+     - yes
+   * - sf
+     - 
+     - 1.62
+     - 0
+     - 4
+     - 0
+     - 1.760
+     - 3.490
+     - yes
+   * - sf
+     - 
+     - 1.62
+     - 70
+     - 4
+     - 0
+     - 1.723
+     - 3.218
+     - yes
+   * - sf
+     - 
+     - 1.98
+     - 0
+     - 3
+     - 0
+     - 1.859
+     - 2.268
+     - yes
+   * - sf
+     - 
+     - 1.98
+     - 70
+     - 3
+     - 0
+     - 1.821
+     - 2.250
+     - yes
+   * - fs
+     - 4
+     - 1.62
+     - 25
+     - 3
+     - 0
+     - 1.571
+     - 3.285
+     - yes
+   * - fs
+     - 
+     - 1.98
+     - 25
+     - 3
+     - 0
+     - 1.487
+     - 2.152
+     - yes
+   * - fs
+     - 
+     - 1.62
+     - 0
+     - 3
+     - 0
+     - 1.576
+     - 3.393
+     - yes
+   * - fs
+     - 
+     - 1.62
+     - 70
+     - 3
+     - 0
+     - 1.499
+     - 3.192
      - yes
    * - fs
      - 
@@ -275,8 +275,8 @@ Each process corner was trimmed on its model at 1.62 V and 25 C, the tester's co
      - 0
      - 3
      - 0
-     - 1.440
-     - 2.130
+     - 1.489
+     - 2.126
      - yes
    * - fs
      - 
@@ -284,8 +284,8 @@ Each process corner was trimmed on its model at 1.62 V and 25 C, the tester's co
      - 70
      - 3
      - 0
-     - 1.425
-     - 2.196
+     - 1.468
+     - 2.191
      - yes
 
 Every condition held: yes.
