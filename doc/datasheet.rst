@@ -183,7 +183,7 @@ where it was found.
 
 .. results: written by newel/datasheet.py from a signoff run; edit the script, not the table
 
-Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commit 20596f0 (2026-12-27), with the column and the replica extracted from their layout (capacitance, coupling under 0.5 fF grounded), the other cells from their schematics and the trim from the model. The run's verdict: OPEN.
+Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commit 57c0445 (2026-12-27), with the column and the replica extracted from their layout (capacitance, coupling under 0.5 fF grounded), the other cells from their schematics and the trim from the model. The run's verdict: OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -218,37 +218,37 @@ Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commi
      - transistors (schematic)
    * - Read access, clock to data, after trim, ss, 1.62 V, 0 C (extracted column)
      - at most 6
-     - 4.605
+     - 4.585
      - ns
-     - ss sample 1
+     - ss sample 2
      - met
      - transistors (extracted column and replica), model for trim
    * - After trim, sense fire over the slowest cell's bitline development (extracted column)
      - at least 1.2, at most 2
-     - 1.329
+     - 1.26
      - 
      - ss sample 1
      - met
      - transistors (extracted column and replica), model for trim
    * - Smallest ratio of sense delay between adjacent trim codes
      - at least 1.2
-     - 1.2091
+     - 1.2136
      - 
-     - ss
+     - fs
      - met
      - transistors (extracted replica)
    * - Largest ratio of sense delay between adjacent trim codes
      - at most 1.35
-     - 1.3282
+     - 1.3388
      - 
      - sf
      - met
      - transistors (extracted replica)
    * - Bits read wrong at trim code 0
      - at least 1
-     - 11
+     - 12
      - 
-     - ss sample 1
+     - ss sample 2
      - met
      - transistors (extracted column and replica), model for trim
    * - Bits read wrong at trim code 7
@@ -260,14 +260,14 @@ Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commi
      - transistors (extracted column and replica), model for trim
    * - Array leakage in retention at ff, 1.26 V, 70 C (transistors)
      - at most 1
-     - 0.0086388
+     - 0.0086428
      - uA
      - ff
      - met
      - transistors (extracted column)
    * - Supply current at typical, 1.8 V, 25 C, alternating read and write at 20 MHz (transistors)
      - at most 70
-     - 75.64
+     - 74.28
      - uA
      - tt sample 1
      - missed
@@ -288,9 +288,9 @@ Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commi
      - transistors (extracted column and replica), model for trim
    * - Model read access against the extracted column
      - at most 15
-     - 8.329
+     - 8.196
      - %
-     - ss sample 1
+     - sf sample 2
      - met
      - transistors (extracted column and replica), model for trim
    * - Self-checking bench of the trim search around the model
@@ -344,16 +344,16 @@ Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commi
      - transistors (extracted column and replica), model for trim
    * - After trim on the model, sense delay at the kept code over the slowest of the model's 256 read paths (model, block runs)
      - at least 1.2, at most 2
-     - 1.4019
+     - 1.4437
      - 
      - tt
      - met
      - model (block runs on the extracted column and replica)
    * - Array leakage in retention at ff, 1.26 V, 70 C, every cell with its own mismatch draw (transistors)
      - at most 1
-     - 0.0099525
+     - 0.010141
      - uA
-     - ff sample 2
+     - ff sample 1
      - met
      - transistors (extracted column)
    * - Retained pattern read back after a retention round trip, before any write (transistors)
@@ -365,7 +365,7 @@ Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commi
      - transistors (extracted column and replica), model for trim
    * - Sense fire at the kept code over the slowest read path's development, replica and cells at their DC levels (transistors)
      - at least 1.2, at most 2
-     - 1.271
+     - 1.314
      - 
      - ss sample 1
      - met
@@ -387,94 +387,94 @@ Each die of the macro bench at its corner's own supply and temperature, after it
      - CPU (s)
    * - ff sample 1
      - 5
-     - 2.029
-     - 1.894
-     - 6.6
-     - 1.682
-     - 91.67
+     - 2.002
+     - 1.889
+     - 5.7
+     - 1.471
+     - 90.11
      - 69
-     - 1699
+     - 2532
    * - ff sample 2
      - 5
-     - 2.026
-     - 1.894
-     - 6.5
-     - 1.658
-     - 91.54
+     - 2.031
+     - 1.889
+     - 7.0
+     - 1.689
+     - 90.58
      - 69
-     - 1674
+     - 2528
    * - fs sample 1
      - 4
-     - 3.660
-     - 3.402
-     - 7.1
-     - 1.382
-     - 66.72
+     - 3.623
+     - 3.393
+     - 6.3
+     - 1.493
+     - 65.49
      - 69
-     - 1791
+     - 2835
    * - fs sample 2
      - 4
-     - 3.652
-     - 3.402
-     - 6.8
-     - 1.522
-     - 66.49
+     - 3.647
+     - 3.393
+     - 7.0
+     - 1.561
+     - 65.48
      - 69
-     - 1769
+     - 2892
    * - sf sample 1
      - 5
-     - 3.506
-     - 3.230
-     - 7.9
-     - 1.814
-     - 66.39
+     - 3.475
+     - 3.218
+     - 7.4
+     - 1.525
+     - 65.39
      - 69
-     - 1778
+     - 2639
    * - sf sample 2
      - 5
-     - 3.480
-     - 3.230
-     - 7.2
-     - 1.788
-     - 66.36
+     - 3.505
+     - 3.218
+     - 8.2
+     - 1.806
+     - 65.27
      - 69
-     - 1765
+     - 2548
    * - ss sample 1
      - 3
-     - 4.605
-     - 4.221
-     - 8.3
-     - 1.329
-     - 70.00
+     - 4.547
+     - 4.210
+     - 7.4
+     - 1.260
+     - 68.52
      - 69
-     - 1849
+     - 2741
    * - ss sample 2
      - 3
-     - 4.574
-     - 4.221
-     - 7.7
-     - 1.429
-     - 69.75
+     - 4.585
+     - 4.210
+     - 8.2
+     - 1.459
+     - 68.32
      - 69
-     - 1841
+     - 3025
    * - tt sample 1
      - 4
-     - 2.745
-     - 2.540
-     - 7.5
-     - 1.451
-     - 75.64
+     - 2.719
+     - 2.533
+     - 6.8
+     - 1.315
+     - 74.28
      - 69
-     - 1797
+     - 2831
    * - tt sample 2
      - 4
-     - 2.733
-     - 2.540
-     - 7.1
-     - 1.438
-     - 75.47
+     - 2.741
+     - 2.533
+     - 7.6
+     - 1.456
+     - 74.18
      - 69
-     - 1756
+     - 2702
 
 Each retention round trip (1.62 V, 0 C, vret 1.14 V, extracted column and replica): the wake-up from the start of vdda's rise until every high storage node is within 5 % of vdd, and the release of ret after that start.
 
@@ -492,25 +492,25 @@ Each retention round trip (1.62 V, 0 C, vret 1.14 V, extracted column and replic
      - 415.7
      - 575.0
      - 19
-     - 565
+     - 862
    * - fs sample 2
      - 0
      - 415.7
      - 575.0
      - 19
-     - 529
+     - 869
    * - ss sample 1
      - 0
-     - 415.7
+     - 415.8
      - 575.0
      - 19
-     - 547
+     - 961
    * - ss sample 2
      - 0
      - 415.7
      - 575.0
      - 19
-     - 567
+     - 951
 
 .. end of results
 

@@ -344,8 +344,13 @@ A die took more than its budget of CPU time.
    commit 3f5f4b5 (machine otherwise idle) took 61.9 minutes and 369 CPU-minutes: dies of 1,625 to 1,805
    CPU-seconds (whole-macro runs of 1,380 to 1,560, 20.0 to 22.6 s a cycle) and round trips of 500 to 538.
    The CI run of commit 20596f0, on the same circuits, took 65.5 minutes, with dies of 1,674 to 1,849
-   CPU-seconds (whole-macro runs of 1,387 to 1,592) and round trips of 529 to 567.
-   Listed in signoff/pending as macro_cpu.
+   CPU-seconds (whole-macro runs of 1,387 to 1,592) and round trips of 529 to 567. The CI run of commit
+   57c0445, with the redrawn bitcell, took 100.3 minutes on a machine that ran every deck slower: dies of
+   2,528 to 3,025 CPU-seconds (whole-macro runs of 2,101 to 2,600, 30.5 to 37.7 s a cycle) and round trips
+   of 862 to 961. On that machine the tt dies of the previous cell (hand run of signoff sim macro at tt on
+   commit df2d73a, three dies side by side) took 2,367 and 2,482 CPU-seconds in 89,773 and 94,449 Newton
+   iterations, and those of the redrawn cell 2,348 and 2,353 in 95,051, so the redraw did not add to the
+   work. Listed in signoff/pending as macro_cpu.
 
 The replica bitline ran on far past its trip.
    The group word lines stayed on until the control's done latch ended the read, so at code 3 the replica
@@ -623,7 +628,12 @@ The bitcell shared only its bitline contact rows.
    to 1.287 (signoff run signoff/replica.toml). The sense timing bench gives 1.2136 (fs) to 1.3388 (sf)
    at the five corners (hand runs of signoff sim, extracted column and replica). The tt dies (hand run of signoff sim macro at tt, both samples) kept code 4 and read every word right
    at sense ratios of 1.315 and 1.456, with read access 2.72 and 2.74 ns, the model within 7.6 %, code 0
-   reading 16 bits wrong and code 7 none, and drew 74.18 and 74.28 uA (was 75.47 and 75.64).
+   reading 16 bits wrong and code 7 none, and drew 74.18 and 74.28 uA (was 75.47 and 75.64). The CI run
+   of commit 57c0445 met every row but the supply current at every corner: sense ratios of 1.260 (ss) to
+   1.806 (sf), read access 4.585 ns at ss, code steps of 1.2136 to 1.3388, code 0 reading 12 to 16 bits
+   wrong and code 7 none, and the model within 8.20 %. make trim-carry on commit 5cf6005 kept the same
+   codes as before at every process corner, and the spare code is now used up only at ss with 1.98 V and
+   70 C together.
 
 Crossings
 ---------

@@ -18,32 +18,33 @@ production test by a march on the timed model.
 
 ## Results
 
-The table below is from the CI run of commit 20596f0. Its verdict is OPEN because the supply current at tt is 75.6 uA,
-over the limit of 70, which stands in signoff/pending with its three recorded attempts. The run took 65.5 minutes
-on 8 cores with nothing else running, over the CI budget of 60 (macro_cpu in signoff/pending). The commits after
-20596f0 change only this README, the datasheet's table and figures, the design notes and signoff/pending.
-`make model-check` on that run's dies gives a worst model error of 8.33 % (ss), and the datasheet has the electrical
-characteristics die by die. See doc/design_notes.rst for how each figure was reached.
+The table below is from the CI run of commit 57c0445. Its verdict is OPEN because the supply current at tt is 74.3 uA,
+over the limit of 70, which stands in signoff/pending with its three recorded attempts. The run took 100.3 minutes
+on 8 cores with nothing else running, over the CI budget of 60 (macro_cpu in signoff/pending). Its whole-macro runs
+took about 1.5 times the CPU time of the earlier CI runs', and hand runs of the previous cell's tt dies on the
+same machine took as long as the redrawn cell's, so the slower run comes from the machine. The commits after 57c0445 change only this README, the datasheet's table and figures, the design notes and
+signoff/pending. `make model-check` on that run's dies gives a worst model error of 8.20 % (sf), and the
+datasheet has the electrical characteristics die by die. See doc/design_notes.rst for how each figure was reached.
 
 <!-- results: written by newel/datasheet.py from a signoff run; edit the script, not the table -->
-Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commit 20596f0 (2026-12-27), with the column and the replica extracted from their layout (capacitance, coupling under 0.5 fF grounded), the other cells from their schematics and the trim from the model. The run's verdict: OPEN.
+Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commit 57c0445 (2026-12-27), with the column and the replica extracted from their layout (capacitance, coupling under 0.5 fF grounded), the other cells from their schematics and the trim from the model. The run's verdict: OPEN.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
 | Hold SNM at 1.14 V, every corner, 0 and 70 C, minimum over mismatch (transistors) | at least 120 | 234.8 | mV | fs temp=0 vdd=1.62 vret=1.14 sample 6 | met | transistors (schematic) |
 | Read SNM at 1.62 V, worst corner, minimum over mismatch (transistors) | at least 110 | 303.4 | mV | ss temp=0 vdd=1.62 vret=1.14 sample 1 | met | transistors (schematic) |
 | Write margin at 1.62 V, worst corner, minimum over mismatch (transistors) | at least 150 | 232.6 | mV | fs temp=0 vdd=1.62 vret=1.14 sample 2 | met | transistors (schematic) |
-| Read access, clock to data, after trim, ss, 1.62 V, 0 C (extracted column) | at most 6 | 4.605 | ns | ss sample 1 | met | transistors (extracted column and replica), model for trim |
-| After trim, sense fire over the slowest cell's bitline development (extracted column) | at least 1.2, at most 2 | 1.329 |  | ss sample 1 | met | transistors (extracted column and replica), model for trim |
-| Smallest ratio of sense delay between adjacent trim codes | at least 1.2 | 1.2091 |  | ss | met | transistors (extracted replica) |
-| Largest ratio of sense delay between adjacent trim codes | at most 1.35 | 1.3282 |  | sf | met | transistors (extracted replica) |
-| Bits read wrong at trim code 0 | at least 1 | 11 |  | ss sample 1 | met | transistors (extracted column and replica), model for trim |
+| Read access, clock to data, after trim, ss, 1.62 V, 0 C (extracted column) | at most 6 | 4.585 | ns | ss sample 2 | met | transistors (extracted column and replica), model for trim |
+| After trim, sense fire over the slowest cell's bitline development (extracted column) | at least 1.2, at most 2 | 1.26 |  | ss sample 1 | met | transistors (extracted column and replica), model for trim |
+| Smallest ratio of sense delay between adjacent trim codes | at least 1.2 | 1.2136 |  | fs | met | transistors (extracted replica) |
+| Largest ratio of sense delay between adjacent trim codes | at most 1.35 | 1.3388 |  | sf | met | transistors (extracted replica) |
+| Bits read wrong at trim code 0 | at least 1 | 12 |  | ss sample 2 | met | transistors (extracted column and replica), model for trim |
 | Bits read wrong at trim code 7 | at most 0 | 0 |  | tt sample 1 | met | transistors (extracted column and replica), model for trim |
-| Array leakage in retention at ff, 1.26 V, 70 C (transistors) | at most 1 | 0.0086388 | uA | ff | met | transistors (extracted column) |
-| Supply current at typical, 1.8 V, 25 C, alternating read and write at 20 MHz (transistors) | at most 70 | 75.64 | uA | tt sample 1 | missed | transistors (extracted column and replica), model for trim |
+| Array leakage in retention at ff, 1.26 V, 70 C (transistors) | at most 1 | 0.0086428 | uA | ff | met | transistors (extracted column) |
+| Supply current at typical, 1.8 V, 25 C, alternating read and write at 20 MHz (transistors) | at most 70 | 74.28 | uA | tt sample 1 | missed | transistors (extracted column and replica), model for trim |
 | Checkerboard and inverse written and read, whole macro at typical | at most 0 | 0 |  | tt sample 1 | met | transistors (extracted column and replica), model for trim |
 | Checkerboard and inverse written and read, whole macro at every corner | at most 0 | 0 |  | tt sample 1 | met | transistors (extracted column and replica), model for trim |
-| Model read access against the extracted column | at most 15 | 8.329 | % | ss sample 1 | met | transistors (extracted column and replica), model for trim |
+| Model read access against the extracted column | at most 15 | 8.196 | % | sf sample 2 | met | transistors (extracted column and replica), model for trim |
 | Self-checking bench of the trim search around the model | at most 0 | 0 |  | tt | met | model |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | met | model |
 | Worst setup slack at the slow and fast Liberty corners, 5 % derate | at least 0 | 35.462 | ns | tt | met | routed netlist |
@@ -51,10 +52,10 @@ Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commi
 | Violations after detailed routing | at most 0 | 0 |  | tt | met | routed netlist |
 | Hold SNM at 1.0 V, typical | at least 60 | 352.9 | mV | tt vret=1.0 | met (stretch) | transistors (schematic) |
 | Clean pattern at 1.5 V, typical | at most 0 | 0 |  | tt vdd=1.5 | met (stretch) | transistors (extracted column and replica), model for trim |
-| After trim on the model, sense delay at the kept code over the slowest of the model's 256 read paths (model, block runs) | at least 1.2, at most 2 | 1.4019 |  | tt | met | model (block runs on the extracted column and replica) |
-| Array leakage in retention at ff, 1.26 V, 70 C, every cell with its own mismatch draw (transistors) | at most 1 | 0.0099525 | uA | ff sample 2 | met | transistors (extracted column) |
+| After trim on the model, sense delay at the kept code over the slowest of the model's 256 read paths (model, block runs) | at least 1.2, at most 2 | 1.4437 |  | tt | met | model (block runs on the extracted column and replica) |
+| Array leakage in retention at ff, 1.26 V, 70 C, every cell with its own mismatch draw (transistors) | at most 1 | 0.010141 | uA | ff sample 1 | met | transistors (extracted column) |
 | Retained pattern read back after a retention round trip, before any write (transistors) | at most 0 | 0 |  | ss sample 1 | met | transistors (extracted column and replica), model for trim |
-| Sense fire at the kept code over the slowest read path's development, replica and cells at their DC levels (transistors) | at least 1.2, at most 2 | 1.271 |  | ss sample 1 | met | transistors (extracted column and replica), model for trim |
+| Sense fire at the kept code over the slowest read path's development, replica and cells at their DC levels (transistors) | at least 1.2, at most 2 | 1.314 |  | ss sample 1 | met | transistors (extracted column and replica), model for trim |
 <!-- end of results -->
 
 ## Tools
