@@ -633,7 +633,9 @@ The bitcell shared only its bitline contact rows.
    1.806 (sf), read access 4.585 ns at ss, code steps of 1.2136 to 1.3388, code 0 reading 12 to 16 bits
    wrong and code 7 none, and the model within 8.20 %. make trim-carry on commit 5cf6005 kept the same
    codes as before at every process corner, and the spare code is now used up only at ss with 1.98 V and
-   70 C together.
+   70 C together. The profile run at code 4 on these circuits (signoff sim profile at tt) gave 29.47 uA
+   in the replica (2.189 pC a read, 0.758 pC a write), 29.65 uA in the column periphery, 10.35 uA in the
+   control and decoder, 2.87 uA in the row drivers and 1.30 uA on vdda, 73.64 uA in all.
 
 Crossings
 ---------
