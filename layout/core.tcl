@@ -127,16 +127,16 @@ proc cell_devices {} {
     rect m1 0.125 1.135 1.275 1.365
 }
 
-# Join the Q gate to Q
-proc q_gate_to_q {} {
-    rects li {2.82 0.345 2.99 1.72  2.74 1.55 3.07 1.72}
+# Strap the Q gate contact down to an li row at bottom
+proc q_gate_strap {bottom} {
+    rects li [list 2.82 $bottom 2.99 1.72  2.74 1.55 3.07 1.72]
 }
 
 # Data cell: ports wbl rbl wwl rwl lcl vdda vss, pitch 4.29 x 2.545 um
 proc draw_bitcell {} {
     global cell_height
     cell_devices
-    q_gate_to_q
+    q_gate_strap 0.345
 
     # Tie the supply
     cut mcon 3.44 1.08
@@ -162,7 +162,8 @@ proc draw_replica_cell {} {
     # Tie QB to vdd and the Q gate to vss
     rect li 3.355 0.915 3.525 2.08
     cut mcon 3.44 1.08
-    rects li {2.175 0.82 2.99 0.99  2.82 0.82 2.99 1.72  2.74 1.55 3.07 1.72}
+    rect li 2.175 0.82 2.99 0.99
+    q_gate_strap 0.82
 
     # Tie the write bitline contact to vss
     cut mcon 1.16 $cell_height
@@ -178,7 +179,7 @@ proc draw_replica_cell {} {
 proc draw_dummy_cell {} {
     global cell_height word_line_y
     cell_devices
-    q_gate_to_q
+    q_gate_strap 0.345
 
     # Tie Q, QB, X and the inverter supply to vss
     rects li {1.075 0.345 1.245 1.60  3.355 0.915 3.525 2.08  0.185 1.165 0.76 1.335}
@@ -268,9 +269,19 @@ proc place {cell x y {orientation ""}} {
     }
 }
 
+# Place a cell in a row of a stack that starts at base, every other row mirrored onto the shared rows.
+# Returns the heights of the cell's word lines.
+proc stack_cell {cell x base row} {
+    global cell_height word_line_y
+    set mirrored [expr {$row % 2}]
+    set origin [expr {$base + ($row + $mirrored) * $cell_height}]
+    place $cell $x $origin [expr {$mirrored ? "v" : ""}]
+    return [dict map {name offset} $word_line_y {expr {$mirrored ? $origin - $offset : $origin + $offset}}]
+}
+
 # Column: three rows of periphery (write driver, output flop, precharge and sense) below 16 bitcells
 proc draw_column {} {
-    global cell_width cell_height kit word_line_y
+    global cell_width cell_height kit
 
     # Start the cells 1.3 um above the sense row's nwell (vdd), apart from their own (vdda)
     set base 10.1
@@ -390,16 +401,7 @@ proc draw_column {} {
     set column_width 11.96
     set top [expr {$base + 16 * $cell_height}]
     for {set row 0} {$row < 16} {incr row} {
-        if {$row % 2} {
-            set origin [expr {$base + ($row + 1) * $cell_height}]
-            place bitcell 0 $origin v
-            set lines [lmap {name y} $word_line_y {list $name [expr {$origin - $y}]}]
-        } else {
-            set origin [expr {$base + $row * $cell_height}]
-            place bitcell 0 $origin
-            set lines [lmap {name y} $word_line_y {list $name [expr {$origin + $y}]}]
-        }
-        foreach {name y} [concat {*}$lines] {
+        dict for {name y} [stack_cell bitcell 0 $base $row] {
             rect m2 $cell_width [expr {$y - 0.13}] $column_width [expr {$y + 0.13}]
             pin $name$row m2 0 [expr {$y - 0.13}] 0.3 [expr {$y + 0.13}]
             box values {*}[lmap v [list [expr {$column_width - 0.3}] [expr {$y - 0.13}] $column_width [expr {$y + 0.13}]] {expr {round($v * 200)}}]
@@ -539,15 +541,10 @@ proc replica_column {x groups} {
     for {set row 0} {$row < [llength $rows]} {incr row} {
         set group [lindex $rows $row]
         set cell [expr {$group eq "dummy" ? "dummy_cell" : "replica_cell"}]
-        set y [expr {$row * $cell_height}]
-        if {$row % 2} {
-            place $cell $cell_x [expr {$y + $cell_height}] v
-        } else {
-            place $cell $cell_x $y
-        }
+        set heights [stack_cell $cell $cell_x 0 $row]
         if {$group eq "dummy"} continue
-        foreach {line offset} [list g[lsearch $::group_of_output $group] [dict get $::word_line_y rwl] w$group [dict get $::word_line_y wwl] l$group [dict get $::word_line_y lcl]] {
-            set line_y [expr {$y + ($row % 2 ? $cell_height - $offset : $offset)}]
+        foreach {word_line line} [list rwl g[lsearch $::group_of_output $group] wwl w$group lcl l$group] {
+            set line_y [dict get $heights $word_line]
             set line_x [dict get $lines $line]
             via2 $line_x $line_y
             rect m2 [expr {min($line_x, $cell_x)}] [expr {$line_y - 0.13}] [expr {max($line_x, $cell_x + $cell_width)}] [expr {$line_y + 0.13}]
