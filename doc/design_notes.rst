@@ -348,7 +348,7 @@ A die took more than its budget of CPU time.
    57c0445, with the redrawn bitcell, took 100.3 minutes on a machine that ran every deck slower: dies of
    2,528 to 3,025 CPU-seconds (whole-macro runs of 2,101 to 2,600, 30.5 to 37.7 s a cycle) and round trips
    of 862 to 961. On that machine the tt dies of the previous cell (hand run of signoff sim macro at tt on
-   commit df2d73a, three dies side by side) took 2,367 and 2,482 CPU-seconds in 89,773 and 94,449 Newton
+   commit df2d73a, three dies side by side, extracted column and replica) took 2,367 and 2,482 CPU-seconds in 89,773 and 94,449 Newton
    iterations, and those of the redrawn cell 2,348 and 2,353 in 95,051, so the redraw did not add to the
    work. Listed in signoff/pending as macro_cpu.
 
@@ -621,21 +621,24 @@ The bitcell shared only its bitline contact rows.
    replica cell's M2 and M4 gates are therefore tied to vss, in the schematic and the layout. The dummy
    cell, whose every node but rbl is on vss, keeps its circuit.
 
-   The column is 51.3 um tall (was 59.0) and the replica 71.1 um (was 81.2). The column's read bitline
-   carries 16 fF of wire (was 18), and the replica's group and refresh lines 0.2 to 1.8 fF less each
-   (make extract). Both drawn configurations pass DRC and LVS, the column's read row gives 0.424 ns at
-   worst (signoff run signoff/column.toml, tt, ss and ff) and the replica alone gives code steps of 1.211
-   to 1.287 (signoff run signoff/replica.toml). The sense timing bench gives 1.2136 (fs) to 1.3388 (sf)
-   at the five corners (hand runs of signoff sim, extracted column and replica). The tt dies (hand run of signoff sim macro at tt, both samples) kept code 4 and read every word right
-   at sense ratios of 1.315 and 1.456, with read access 2.72 and 2.74 ns, the model within 7.6 %, code 0
-   reading 16 bits wrong and code 7 none, and drew 74.18 and 74.28 uA (was 75.47 and 75.64). The CI run
-   of commit 57c0445 met every row but the supply current at every corner: sense ratios of 1.260 (ss) to
-   1.806 (sf), read access 4.585 ns at ss, code steps of 1.2136 to 1.3388, code 0 reading 12 to 16 bits
-   wrong and code 7 none, and the model within 8.20 %. make trim-carry on commit 5cf6005 kept the same
-   codes as before at every process corner, and the spare code is now used up only at ss with 1.98 V and
-   70 C together. The profile run at code 4 on these circuits (signoff sim profile at tt) gave 29.47 uA
-   in the replica (2.189 pC a read, 0.758 pC a write), 29.65 uA in the column periphery, 10.35 uA in the
-   control and decoder, 2.87 uA in the row drivers and 1.30 uA on vdda, 73.64 uA in all.
+   The column is 51.3 um tall (was 59.0) and the replica 71.1 um (was 81.2). The column's read bitline carries
+   16 fF of wire (was 18), and the replica's group and refresh lines 0.2 to 1.8 fF less each (make extract,
+   extracted layout). Both drawn configurations pass DRC and LVS, the column's read row gives 0.424 ns at
+   worst (signoff run signoff/column.toml, tt, ss and ff, extracted column) and the replica alone gives code
+   steps of 1.211 to 1.287 (signoff run signoff/replica.toml, extracted replica). The sense timing bench gives
+   1.2136 (fs) to 1.3388 (sf) at the five corners (hand runs of signoff sim, extracted column and replica).
+   The tt dies (hand run of signoff sim macro at tt, both samples, extracted column and replica, trim on the
+   model) kept code 4 and read every word right at sense ratios of 1.315 and 1.456, with read access 2.72 and
+   2.74 ns, the model within 7.6 %, code 0 reading 16 bits wrong and code 7 none, and drew 74.18 and 74.28 uA
+   (was 75.47 and 75.64). The CI run of commit 57c0445 (extracted column and replica, trim on the model) met
+   every row but the supply current at every corner: sense ratios of 1.260 (ss) to 1.806 (sf), read access
+   4.585 ns at ss, code steps of 1.2136 to 1.3388, code 0 reading 12 to 16 bits wrong and code 7 none, and the
+   model within 8.20 %. make trim-carry on commit 5cf6005 (model, block runs on the extracted column and
+   replica) kept the same codes as before at every process corner, and the spare code is now used up only at
+   ss with 1.98 V and 70 C together. The profile run at code 4 on these circuits (signoff sim profile at tt,
+   extracted column and replica) gave 29.47 uA in the replica (2.189 pC a read, 0.758 pC a write), 29.65 uA in
+   the column periphery, 10.35 uA in the control and decoder, 2.87 uA in the row drivers and 1.30 uA on vdda,
+   73.64 uA in all.
 
 Crossings
 ---------
