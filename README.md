@@ -20,12 +20,12 @@ production test by a march on the timed model.
 
 The table below is from the CI run of commit 57c0445. Its verdict is OPEN because the supply current at tt is 74.3
 uA, over the limit of 70, which stands in signoff/pending with its three recorded attempts. The run took 100.3
-minutes on 8 cores with nothing else running, over the CI budget of 60 (macro_cpu in signoff/pending). Its whole-
-macro runs took about 1.5 times the CPU time of the earlier CI runs', and hand runs of the previous cell's tt dies
-on the same machine took as long as the redrawn cell's, so the slower run comes from the machine. The commits after
-57c0445 change only this README, the datasheet's table and figures, the design notes, signoff/pending and the layout
-script's helpers, which write the same GDS geometry and extracted netlists. `make model-check` on that run's dies
-gives a worst model error of 8.20 % (sf), and the datasheet has the electrical characteristics die by die. See
+minutes on 8 cores with nothing else running, over the CI budget of 60 (macro_cpu in signoff/pending). Its
+whole-macro runs took about 1.5 times the CPU time of the earlier CI runs', and hand runs of the previous cell's tt
+dies on the same machine took as long as the redrawn cell's, so the slower run comes from the machine. The commits
+after 57c0445 change only this README, the datasheet's table and figures, the design notes, signoff/pending and the
+layout script's helpers, which write the same GDS geometry and extracted netlists. `make model-check` on that run's
+dies gives a worst model error of 8.20 % (sf), and the datasheet has the electrical characteristics die by die. See
 doc/design_notes.rst for how each figure was reached.
 
 <!-- results: written by newel/datasheet.py from a signoff run; edit the script, not the table -->
