@@ -177,13 +177,14 @@ Electrical characteristics
 
 The macro, sense timing, retention and round trip benches simulate the drawn column and replica as
 extracted from their layout (capacitance only, with coupling capacitors under 0.5 fF grounded on both
-nets), with the other blocks from their schematics. The cell margins come from the bitcell's schematic.
-Each figure below is the worst over the corners and mismatch samples that its row names, with the point
-where it was found.
+nets), with the other blocks from their schematics. Their kit cells are the kit's netlists, without
+junction areas or the wiring inside each cell, so the control and decoder as laid out make the access
+longer than the figures below. The cell margins come from the bitcell's schematic. Each figure below is
+the worst over the corners and mismatch samples that its row names, with the point where it was found.
 
 .. results: written by newel/datasheet.py from a signoff run; edit the script, not the table
 
-Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commit 57c0445 (2026-12-27), with the column and the replica extracted from their layout (capacitance, coupling under 0.5 fF grounded), the other cells from their schematics and the trim from the model. The run's verdict: OPEN.
+Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commit 57c0445 (2026-12-27), with the column and the replica extracted from their layout (capacitance, coupling under 0.5 fF grounded), the other cells from their schematics, whose kit cells carry no layout parasitics, and the trim from the model. The run's verdict: OPEN.
 
 .. list-table::
    :header-rows: 1

@@ -267,3 +267,9 @@ specification and the extracted dies' waveforms. It raised six cases.
        bitline moves in a read or an idle cycle. Every macro bench drives din with the complement of the
        word read in each read cycle.
      - sense_ratio and the pattern rows at every corner, with din moving in every read
+   * - DR23
+     - Runs outside CI, one extracted column, ss, 1.62 V, 0 C, code 3: clk to SAE 4.23 ns with the kit
+       cells' layouts, 3.69 ns with their netlists.
+     - Minor, access within 6 ns
+     - The datasheet states it.
+     - none

@@ -23,6 +23,8 @@ SOURCES = {"macro": "transistors (extracted column and replica), model for trim"
            "sense_timing": "transistors (extracted replica)", "retention": "transistors (extracted column)",
            "round_trip": "transistors (extracted column and replica), model for trim",
            "trim_search": "model (block runs on the extracted column and replica)"}
+NETLISTS = ("with the column and the replica extracted from their layout (capacitance, coupling under 0.5 fF grounded), "
+            "the other cells from their schematics, whose kit cells carry no layout parasitics, and the trim from the model")
 
 
 def load_rows(run):
@@ -53,7 +55,7 @@ def judged_rows(run):
 def results_table(run, label):
     """The README's table: one line a row of the specification, as the run judged it."""
     verdict, rows = judged_rows(run)
-    lines = [f"Figures from {label}. The run's verdict: {verdict}.", "",
+    lines = [f"Figures from {label}, {NETLISTS}. The run's verdict: {verdict}.", "",
              "| Row | Limit | Worst | Unit | Where | Status | Source |", "|---|---|---|---|---|---|---|"]
     lines += ["| " + " | ".join(row) + " |" for row in rows]
     return "\n".join(lines)
@@ -201,7 +203,7 @@ def characteristics(run, label):
                  f"{figures['model_error_pct']:.1f}", f"{figures['sense_ratio']:.3f}", f"{figures['idd_ua']:.2f}",
                  f"{figures['cycles']:.0f}", f"{figures['cpu_s']:.0f}"] for point, figures in dies.items()]
     return "\n".join([
-        f"Figures from {label}. The run's verdict: {verdict}.", "",
+        f"Figures from {label}, {NETLISTS}. The run's verdict: {verdict}.", "",
         rst_table(["Row", "Limit", "Worst", "Unit", "Where", "Status", "Source"], rows), "",
         "Each die of the macro bench at its corner's own supply and temperature, after its trim search on its own "
         "model. Access and supply current are from the whole-macro run on the extracted column and replica, the "

@@ -49,7 +49,8 @@ def test_run_folder_follows_the_point():
 
 def test_characteristics_hold_every_row_and_judged_die(run):
     text = datasheet.characteristics(run, "a test run")
-    assert "Figures from a test run. The run's verdict: OPEN." in text
+    assert "Figures from a test run, with the column and the replica extracted" in text
+    assert "whose kit cells carry no layout parasitics, and the trim from the model. The run's verdict: OPEN." in text
     assert "     - 75.64\n     - uA\n     - tt sample 1\n     - missed" in text
     assert "   * - ss sample 2\n     - 4\n     - 4.605\n     - 4.221\n     - 8.3" in text
     assert "tt vdd" not in text

@@ -29,7 +29,7 @@ dies gives a worst model error of 8.20 % (sf), and the datasheet has the electri
 doc/design_notes.rst for how each figure was reached.
 
 <!-- results: written by newel/datasheet.py from a signoff run; edit the script, not the table -->
-Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commit 57c0445 (2026-12-27), with the column and the replica extracted from their layout (capacitance, coupling under 0.5 fF grounded), the other cells from their schematics and the trim from the model. The run's verdict: OPEN.
+Figures from signoff run signoff/newel_sram.toml in CI on a fresh clone of commit 57c0445 (2026-12-27), with the column and the replica extracted from their layout (capacitance, coupling under 0.5 fF grounded), the other cells from their schematics, whose kit cells carry no layout parasitics, and the trim from the model. The run's verdict: OPEN.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
