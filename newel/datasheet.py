@@ -52,10 +52,15 @@ def judged_rows(run):
     return report.get("verdict", "none recorded"), rows
 
 
+def heading(label, verdict):
+    """The sentence above each results table: the run, the netlists behind its figures and its verdict."""
+    return f"Figures from {label}, {NETLISTS}. The run's verdict: {verdict}."
+
+
 def results_table(run, label):
     """The README's table: one line a row of the specification, as the run judged it."""
     verdict, rows = judged_rows(run)
-    lines = [f"Figures from {label}, {NETLISTS}. The run's verdict: {verdict}.", "",
+    lines = [heading(label, verdict), "",
              "| Row | Limit | Worst | Unit | Where | Status | Source |", "|---|---|---|---|---|---|---|"]
     lines += ["| " + " | ".join(row) + " |" for row in rows]
     return "\n".join(lines)
@@ -203,7 +208,7 @@ def characteristics(run, label):
                  f"{figures['model_error_pct']:.1f}", f"{figures['sense_ratio']:.3f}", f"{figures['idd_ua']:.2f}",
                  f"{figures['cycles']:.0f}", f"{figures['cpu_s']:.0f}"] for point, figures in dies.items()]
     return "\n".join([
-        f"Figures from {label}, {NETLISTS}. The run's verdict: {verdict}.", "",
+        heading(label, verdict), "",
         rst_table(["Row", "Limit", "Worst", "Unit", "Where", "Status", "Source"], rows), "",
         "Each die of the macro bench at its corner's own supply and temperature, after its trim search on its own "
         "model. Access and supply current are from the whole-macro run on the extracted column and replica, the "
